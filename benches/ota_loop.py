@@ -1,0 +1,256 @@
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import measure
+
+HOLD_OHMS = "1e12"
+HELD = ["sump", "sumn", "vcmfb_x"]
+COMPARED = ["outp", "outn", "sump", "sumn", "vcmfb_x", "vcm"]
+TOLERANCE_V = 5e-3
+
+# MDAC core held in amplify
+# The connections of mdac_core are written out here so that probes sit at the leaf ports:
+# outp_x and outn_x are the OTA's outputs, vcmfb_x is the CMFB's output.
+CIRCUIT = """
+.param video={video}
+.param tclk={{video > 0.5 ? 250n : 1u}}
+.param tpreset={{4*tclk}}
+.param tamp={{8*tclk}}
+.param tfreeze={{16*tclk}}
+.param vcmin=0.9
+.param vin=0.1
+
+vsupply vdd_src 0 {{vdd}}
+rsupply vdd_src vdd 0.5
+vrefp refp_src 0 1.3
+rrefp refp_src refp 20
+vrefn refn_src 0 0.5
+rrefn refn_src refn 20
+ibias_src vdd_src ibias 10u
+rbias_src vdd_src ibias 10meg
+vspeed speed 0 {{video*vdd}}
+vinp_src vinp_s 0 {{vcmin + vin/2}}
+vinn_src vinn_s 0 {{vcmin - vin/2}}
+rvinp vinp_s vinp 500
+rvinn vinn_s vinn 500
+
+* c = +1: t1 to t3 high
+vt1 t1 0 {{vdd}}
+vt2 t2 0 {{vdd}}
+vt3 t3 0 {{vdd}}
+vt4 t4 0 0
+vt5 t5 0 0
+
+{phases}
+
+xbias ibias speed vbn vbnc vbp vbpc vbref vdd 0 bias
+xarray vinp vinn sump sumn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb vdd 0 mdac_array
+xota sumn sump outp_x outn_x vcmfb vbn vbnc vbp vbpc vdd 0 ota
+xcmfb outp outn vcm vbref vcmfb_x p1 p1b p2 p2b pst pstb vdd 0 cmfb
+xladder refp refn tap1 tap2 vcm tap4 tap5 0 ladder
+xmux vinp vinn outp outn ps psb pr prb cmpp cmpn vdd 0 cmp_mux
+xcmp1 cmpp cmpn tap1 tap5 0 q1 q1b vdd 0 comparator
+xcmp2 cmpp cmpn tap2 tap4 0 q2 q2b vdd 0 comparator
+xcmp3 cmpp cmpn vcm vcm 0 q3 q3b vdd 0 comparator
+xcmp4 cmpp cmpn tap4 tap2 0 q4 q4b vdd 0 comparator
+xcmp5 cmpp cmpn tap5 tap1 0 q5 q5b vdd 0 comparator
+cwsump sump 0 5f
+cwsumn sumn 0 5f
+cwoutp outp 0 25f
+cwoutn outn 0 25f
+cwvcmfb vcmfb_x 0 3f
+
+* loop breaks: load side minus driver side is the injected voltage
+vprobe_p outp outp_x dc 0 ac {{dm_volts}}
+vprobe_n outn outn_x dc 0 ac {{-dm_volts}}
+iinject_p 0 outp_x dc 0 ac {{dm_amps}}
+iinject_n 0 outn_x dc 0 ac {{-dm_amps}}
+vprobe_cm vcmfb vcmfb_x dc 0 ac {{cm_volts}}
+iinject_cm 0 vcmfb_x dc 0 ac {{cm_amps}}
+.param dm_volts=0 dm_amps=0 cm_volts=0 cm_amps=0
+"""
+
+# phases of the settling transient: preset, sample, then amplify with the CMFB clocked, then frozen
+TRANSIENT_PHASES = """
+vrun_pst pst_src 0 pwl(0 {vdd} {tpreset} {vdd} {tpreset + 1n} 0)
+vrun_samp samp_src 0 pwl(0 {vdd} {tamp} {vdd} {tamp + 1n} 0)
+vrun_pa pa_src 0 pwl(0 0 {tamp + 30n} 0 {tamp + 31n} {vdd})
+vrun_clk p1_clk 0 pulse(0 {vdd} 5n 1n 1n {tclk - 4n} {2*tclk})
+vrun_clk2 p2_clk 0 pulse(0 {vdd} {tclk + 5n} 1n 1n {tclk - 4n} {2*tclk})
+bpst pst 0 v={v(pst_src)}
+bpstb pstb 0 v={vdd - v(pst_src)}
+bps ps 0 v={v(samp_src)}
+bpsb psb 0 v={vdd - v(samp_src)}
+bpe pe 0 v={v(samp_src)}
+bpeb peb 0 v={vdd - v(samp_src)}
+bpz pz 0 v={v(samp_src)}
+bpzb pzb 0 v={vdd - v(samp_src)}
+bpa pa 0 v={v(pa_src)}
+bpab pab 0 v={vdd - v(pa_src)}
+vpr pr 0 0
+vprb prb 0 {vdd}
+bp1 p1 0 v={time < tfreeze ? v(p1_clk) : 0}
+bp1b p1b 0 v={vdd - (time < tfreeze ? v(p1_clk) : 0)}
+bp2 p2 0 v={time < tfreeze ? v(p2_clk) : vdd}
+bp2b p2b 0 v={vdd - (time < tfreeze ? v(p2_clk) : vdd)}
+"""
+
+# the same amplify state as constant sources, for .op and .ac
+HELD_PHASES = """
+vps ps 0 0
+vpsb psb 0 {vdd}
+vpe pe 0 0
+vpeb peb 0 {vdd}
+vpz pz 0 0
+vpzb pzb 0 {vdd}
+vpr pr 0 0
+vprb prb 0 {vdd}
+vpa pa 0 {vdd}
+vpab pab 0 0
+vpst pst 0 0
+vpstb pstb 0 {vdd}
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+"""
+
+
+def run(folder, name, text):
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* ota_loop {name}\n{header}\n{cells}\n{text}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
+        raise measure.MeasureError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
+
+
+def settle(folder, video):
+    nodes = " ".join(f"v({node})" for node in COMPARED)
+    control = f"""
+.tran 1n {{24*tclk}} 0 5n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata settle.txt {nodes}
+.endc
+"""
+    run(folder, "settle", CIRCUIT.format(video=video, phases=TRANSIENT_PHASES) + control)
+    table = measure.read_table(folder / "settle.txt", [f"v({node})" for node in COMPARED])
+    final = {node: float(table[f"v({node})"][-1]) for node in COMPARED}
+    late = table["time"] > 0.9 * table["time"][-1]
+    drift = max(float(np.ptp(table[f"v({node})"][late])) for node in ("outp", "outn"))
+    if drift > TOLERANCE_V:
+        raise measure.MeasureError(f"outputs still move {1e3 * drift:.2f} mV at the end of the amplify transient")
+    return final
+
+
+def holds(values):
+    lines = []
+    for node in HELD:
+        lines += [f"vhold_{node} hold_{node} 0 {{hold_{node}}}", f"rhold_{node} hold_{node} {node} {HOLD_OHMS}"]
+    lines.append(".param " + " ".join(f"hold_{node}={values[node]:.9f}" for node in HELD))
+    return "\n".join(lines)
+
+
+def operating_point(folder, video, target):
+    """Hold the capacitor-only nodes at the transient's values; one correction takes out the leakage drop."""
+    hold = dict(target)
+    nodes = " ".join(f"v({node})" for node in COMPARED)
+    for attempt in range(3):
+        control = f"\n.control\nop\nprint {nodes}\n.endc\n"
+        run(folder, f"op{attempt}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(hold) + control)
+        text = (folder / f"op{attempt}.log").read_text()
+        found = {}
+        for node in COMPARED:
+            match = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*(\S+)", text)
+            if not match:
+                raise measure.MeasureError(f"the operating point printed no v({node})")
+            found[node] = float(match[1])
+        for node in HELD:
+            hold[node] += target[node] - found[node]
+    worst = max(COMPARED, key=lambda node: abs(found[node] - target[node]))
+    moved = abs(found[worst] - target[worst])
+    print(f"op_shift_mv = {1e3 * moved:.3f}")
+    if moved > TOLERANCE_V:
+        raise measure.MeasureError(f"the operating point moves v({worst}) by {1e3 * moved:.1f} mV from the transient")
+    return hold
+
+
+def loop(folder, video, hold, injection, names):
+    """Two AC runs of the double injection; returns frequency and the columns asked for."""
+    results = []
+    for index, (volts, amps) in enumerate(injection):
+        control = f"""
+.param {volts}=1 {amps}=0
+.ac dec 20 1 1g
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata ac{index}.txt {' '.join(names[index])}
+.endc
+"""
+        if index:
+            control = control.replace(f".param {volts}=1 {amps}=0", f".param {volts}=0 {amps}=1")
+        run(folder, f"ac_{injection[0][0]}_{index}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(hold) + control)
+        results.append(read_complex(folder / f"ac{index}.txt", names[index]))
+    return results
+
+
+def read_complex(path, names):
+    """wrdata writes a complex vector as a real and an imaginary column."""
+    lines = path.read_text().split("\n") if path.is_file() else []
+    if not lines:
+        raise measure.MeasureError(f"{path}: no AC data")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    try:
+        data = np.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: not a table of numbers") from None
+    if data.ndim != 2 or data.shape[1] != 2 * (len(names) + 1) or len(data) < 10:
+        raise measure.MeasureError(f"{path}: {data.shape} is not {len(names)} complex columns")
+    frequency = data[:, 0]
+    return frequency, [data[:, 2 + 2 * index] + 1j * data[:, 3 + 2 * index] for index in range(len(names))]
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    video = float(os.environ.get("SIGNOFF_VIDEO", "1"))
+    target = settle(folder, video)
+    hold = operating_point(folder, video, target)
+
+    # DIFFERENTIAL LOOP
+    (frequency, (vx, vy, sum_p, sum_n)), (_, (current,)) = loop(
+        folder, video, hold, [("dm_volts", "dm_amps"), ("dm_volts", "dm_amps")],
+        [["v(outp_x)", "v(outp)", "v(sump)", "v(sumn)"], ["i(vprobe_p)"]])
+    differential = measure.loop_gain(vx, vy, -current)
+    open_loop = 2 * vx / (sum_n - sum_p)
+
+    # COMMON-MODE LOOP
+    (frequency_cm, (cx, cy)), (_, (ccurrent,)) = loop(
+        folder, video, hold, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
+        [["v(vcmfb_x)", "v(vcmfb)"], ["i(vprobe_cm)"]])
+    common = measure.loop_gain(cx, cy, -ccurrent)
+
+    print(f"loop_gain_dm_db = {measure.gain_db(differential[0]):.2f}")
+    print(f"loop_gain_cm_db = {measure.gain_db(common[0]):.2f}")
+    print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
+    print(f"pm_dm_deg = {measure.phase_margin(frequency, differential):.2f}")
+    print(f"pm_cm_deg = {measure.phase_margin(frequency_cm, common):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,214 @@
+import sys
+import pathlib
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+INPUT_CODES = [32, 169, 306, 443, 580, 717, 854, 991]
+
+
+# CONVERTER ERROR
+
+def test_ideal_quantizer_reads_zero():
+    vin = measure.code_centre(INPUT_CODES)
+    assert measure.dc_error_lsb(vin, measure.ideal_code(vin)) == 0.0
+
+
+def test_ideal_quantizer_with_offset_reads_zero():
+    vin = measure.code_centre(INPUT_CODES)
+    assert measure.dc_error_lsb(vin, measure.ideal_code(vin) + 3) == 0.0
+
+
+def test_gain_error_is_removed():
+    vin = measure.code_centre(INPUT_CODES)
+    codes = measure.ideal_code(vin * 1.01)
+    assert measure.dc_error_lsb(vin, codes) <= 1.0
+
+
+def test_bowed_ramp_reads_its_bow():
+    # synthetic converter with a parabolic error of exactly 6 LSB at mid-scale
+    vin = measure.code_centre(INPUT_CODES)
+    shape = 1 - (vin / vin.max()) ** 2
+    codes = measure.ideal_code(vin) + np.round(6 * shape).astype(int)
+    found = measure.dc_error_lsb(vin, codes)
+    assert found == pytest.approx(6 * shape.max(), abs=0.51)
+    assert measure.dc_error_lsb(vin, measure.ideal_code(vin) + np.round(12 * shape).astype(int)) > 1.8 * found
+
+
+def test_worst_error_in_either_order():
+    vin = measure.code_centre(INPUT_CODES)
+    codes = measure.ideal_code(vin)
+    first, second = codes.copy(), codes.copy()
+    first[2] += 2
+    first[5] -= 5
+    second[2] -= 5
+    second[5] += 2
+    assert measure.dc_error_lsb(vin, first) == measure.dc_error_lsb(vin, second) == 5.0
+
+
+def test_rail_code_fails():
+    vin = measure.code_centre(INPUT_CODES)
+    codes = measure.ideal_code(vin)
+    codes[-1] = 1023
+    with pytest.raises(measure.MeasureError):
+        measure.dc_error_lsb(vin, codes)
+
+
+def test_unequal_lengths_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.dc_error_lsb([0.1, 0.2, 0.3], [1, 2])
+
+
+# WAVEFORMS
+
+def pulse_train(time, starts, width, vdd):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave[(time >= start) & (time < start + width)] = vdd
+    return wave
+
+
+def test_codes_read_at_done():
+    time = np.linspace(0, 10e-6, 100001)
+    vdd = 1.8
+    done = pulse_train(time, [2e-6, 6e-6], 250e-9, vdd)
+    values = np.where(time < 4e-6, 0b1010011001, 0b0101100110)
+    bits = [vdd * ((values >> weight) & 1) for weight in range(10)]
+    codes, stamps = measure.codes_at_done(time, bits, done, vdd)
+    assert codes.tolist() == [0b1010011001, 0b0101100110]
+    assert stamps[0] == pytest.approx(2.125e-6, abs=1e-9)
+
+
+def test_residue_taken_before_the_falling_edge():
+    # the residue steps at each rising edge of pa to a value that the falling edge must see
+    time = np.linspace(0, 2e-6, 200001)
+    vdd = 1.8
+    pa = pulse_train(time, [0.1e-6, 0.6e-6, 1.1e-6], 200e-9, vdd)
+    settled = np.select([time < 0.1e-6, time < 0.6e-6, time < 1.1e-6], [0.0, 0.3, -0.7], 0.5)
+    outp, outn = 0.9 + settled / 2, 0.9 - settled / 2
+    peak, residues = measure.residue_peak(time, outp, outn, pa, vdd)
+    assert residues == pytest.approx([0.3, -0.7, 0.5], abs=1e-6)
+    assert peak == pytest.approx(0.7, abs=1e-6)
+    swapped, _ = measure.residue_peak(time, outn, outp, pa, vdd)
+    assert swapped == pytest.approx(peak)
+
+
+def test_residue_without_amplify_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.residue_peak(time, time * 0, time * 0, time * 0, 1.8)
+
+
+def test_power_of_known_pins():
+    time = np.linspace(0, 1e-6, 1001)
+    supply = (np.full_like(time, 1.8), np.where(time < 0.5e-6, 100e-6, 300e-6))
+    ladder = (np.full_like(time, 1.3), np.full_like(time, 20e-6)), (np.full_like(time, 0.5), np.full_like(time, -20e-6))
+    watts = measure.average_power(time, [supply, *ladder], 0, 1e-6)
+    assert watts == pytest.approx(1.8 * 200e-6 + 0.8 * 20e-6, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.average_power(time, [supply], 0, 2e-6)
+
+
+def test_read_table_case(tmp_path):
+    table = measure.read_table(CASES / "wrdata_small.txt", ["v(outp)", "v(outn)"])
+    assert table["v(outp)"].tolist() == [0.9, 1.1, 1.2]
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", ["v(outp)"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "wrdata_small.txt", ["v(pa)"])
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "wrdata_garbled.txt", ["v(outp)"])
+
+
+def test_truncated_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "wrdata_truncated.txt", ["v(outp)", "v(outn)"])
+
+
+# MDAC FIT
+
+def residues(gain, levels, inputs):
+    return [gain * x - levels[digit] for digit, x in inputs]
+
+
+INPUTS = [(-5, -0.55), (-5, -0.75), (-3, -0.3), (-3, -0.5), (-1, -0.2), (-1, 0.05),
+          (1, -0.05), (1, 0.2), (3, 0.3), (3, 0.5), (5, 0.55), (5, 0.75)]
+
+
+def test_fit_recovers_gain_and_levels():
+    levels = {digit: digit * 0.4 * 1.001 for digit in (-5, -3, -1, 1, 3, 5)}
+    residue = residues(2.994, levels, INPUTS)
+    gain, found = measure.residue_fit([x for _, x in INPUTS], residue, [d for d, _ in INPUTS])
+    assert gain == pytest.approx(2.994, abs=1e-9)
+    assert found[5] == pytest.approx(2.002, abs=1e-9)
+    assert found[-1] == pytest.approx(-0.4004, abs=1e-9)
+
+
+def test_swapped_residue_sign_gives_negative_gain():
+    levels = {digit: digit * 0.4 for digit in (-5, -3, -1, 1, 3, 5)}
+    residue = [-value for value in residues(3.0, levels, INPUTS)]
+    gain, _ = measure.residue_fit([x for _, x in INPUTS], residue, [d for d, _ in INPUTS])
+    assert gain == pytest.approx(-3.0)
+
+
+def test_fit_needs_two_inputs_a_digit():
+    with pytest.raises(measure.MeasureError):
+        measure.residue_fit([0.1, 0.2, 0.3], [0.3, 0.6, 0.5], [1, 1, 3])
+
+
+# LOOP GAIN
+
+def toy_loop(frequency, dc_gain, pole, second_pole, z_driver, z_load):
+    """Double-injection readings of a two-pole loop with a driver impedance and a load."""
+    s = 2j * np.pi * frequency
+    a = dc_gain / ((1 + s / pole) * (1 + s / second_pole))
+    vx1 = -(z_driver + a * z_load) / (z_driver + z_load + a * z_load)
+    vy1 = vx1 + 1
+    current2 = z_driver / (z_driver + z_load + a * z_load)
+    expected = a * z_load / (z_driver + z_load)
+    return vx1, vy1, current2, expected
+
+
+def test_loop_gain_recovers_return_ratio():
+    frequency = np.logspace(0, 9, 400)
+    vx1, vy1, current2, expected = toy_loop(frequency, 1e4, 2e3, 5e7, 50e3, 200e3)
+    assert np.allclose(measure.loop_gain(vx1, vy1, current2), expected, rtol=1e-9)
+
+
+def test_phase_margin_of_two_pole_loop():
+    # poles in rad/s; unity crossing near 1.6 MHz against a second pole at 8 MHz: about 79 degrees
+    frequency = np.logspace(0, 9, 2000)
+    *_, gain = toy_loop(frequency, 1e4, 1e3, 5e7, 0.0, 1.0)
+    margin = measure.phase_margin(frequency, gain)
+    crossing = frequency[np.argmin(np.abs(np.abs(gain) - 1))]
+    omega = 2 * np.pi * crossing
+    expected = 180 - np.degrees(np.arctan(omega / 1e3) + np.arctan(omega / 5e7))
+    assert margin == pytest.approx(expected, abs=0.3)
+    *_, faster = toy_loop(frequency, 1e5, 1e3, 5e7, 0.0, 1.0)
+    assert measure.phase_margin(frequency, faster) < margin - 20
+
+
+def test_positive_feedback_fails():
+    frequency = np.logspace(0, 9, 400)
+    *_, gain = toy_loop(frequency, 1e4, 1e3, 5e7, 0.0, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -gain)
+
+
+def test_low_loop_gain_fails():
+    frequency = np.logspace(0, 9, 400)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(400, 0.5 + 0j))
