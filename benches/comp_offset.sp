@@ -29,7 +29,7 @@ cqb qb 0 20f
 .save v(inp) v(inn) v(tap5) v(tap1) v(q)
 .tran 1n {tramp} 0 2n
 .meas tran tflip when v(q)={vdd/2} rise=1
-.meas tran vtrip find par('v(inp) - v(inn)') at=tflip
-.meas tran vtaps find par('v(tap5) - v(tap1)') at=tflip
+.meas tran vtrip find v(inp,inn) at=tflip
+.meas tran vtaps find v(tap5,tap1) at=tflip
 .meas tran offset_mv param='1000*(vtrip - vtaps)'
 .end

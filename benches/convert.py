@@ -25,30 +25,49 @@ def main():
     time = table["time"]
     vdd = float(np.median(table["v(vdd)"]))
 
-    # CODES AND THEIR INPUTS
-    codes, _ = measure.codes_at_done(time, [table[name] for name in BITS], table["v(done)"], vdd)
-    samples = measure.crossings(time, table["v(xdut.xana.ps)"], vdd / 2, False)
-    if len(codes) != args.inputs or len(samples) < args.inputs:
-        raise measure.MeasureError(f"{len(codes)} codes and {len(samples)} sampling instants for {args.inputs} inputs")
-    vin = measure.value_at(time, table["v(vinp)"] - table["v(vinn)"], samples[:args.inputs] - 2e-9)
-    ideal = measure.ideal_code(vin)
-    print("input_v  " + " ".join(f"{value:+.5f}" for value in vin))
-    print("ideal    " + " ".join(f"{value:8d}" for value in ideal))
-    print("code     " + " ".join(f"{value:8d}" for value in codes))
-
     # FIGURES
-    error = measure.dc_error_lsb(vin, codes)
-    peak, _ = measure.residue_peak(time, table[OUTPUTS[0]], table[OUTPUTS[1]], table["v(xdut.xana.pa)"], vdd)
-    pins = [(table[volts], table[amps]) for volts, amps in PINS]
-    power = measure.average_power(time, pins, samples[1], samples[args.inputs - 1])
-    print(f"dc_error_lsb = {error:.3f}")
-    print(f"residue_peak_v = {peak:.4f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    # Each figure is printed only when the circuit did what it measures.
+    for figure in (dc_error, residue, power):
+        try:
+            figure(table, time, vdd, args.inputs)
+        except measure.CircuitFailure as failure:
+            print(f"{figure.__name__} not measured: {failure}")
 
+
+def sampling_instants(table, time, vdd, inputs):
+    samples = measure.crossings(time, table["v(xdut.xana.ps)"], vdd / 2, False)
+    if len(samples) < inputs:
+        raise measure.CircuitFailure(f"{len(samples)} sampling instants for {inputs} inputs")
+    return samples
+
+
+def dc_error(table, time, vdd, inputs):
+    codes, _ = measure.codes_at_done(time, [table[name] for name in BITS], table["v(done)"], vdd)
+    samples = sampling_instants(table, time, vdd, inputs)
+    if len(codes) != inputs:
+        raise measure.CircuitFailure(f"{len(codes)} codes for {inputs} inputs")
+    vin = measure.value_at(time, table["v(vinp)"] - table["v(vinn)"], samples[:inputs] - 2e-9)
+    print("input_v  " + " ".join(f"{value:+.5f}" for value in vin))
+    print("ideal    " + " ".join(f"{value:8d}" for value in measure.ideal_code(vin)))
+    print("code     " + " ".join(f"{value:8d}" for value in codes))
+    print(f"dc_error_lsb = {measure.dc_error_lsb(vin, codes):.3f}")
+
+
+def residue(table, time, vdd, inputs):
+    peak, _ = measure.residue_peak(time, table[OUTPUTS[0]], table[OUTPUTS[1]], table["v(xdut.xana.pa)"], vdd)
+    print(f"residue_peak_v = {peak:.4f}")
+
+
+def power(table, time, vdd, inputs):
+    samples = sampling_instants(table, time, vdd, inputs)
+    pins = [(table[volts], table[amps]) for volts, amps in PINS]
+    print(f"power_mw = {1e3 * measure.average_power(time, pins, samples[1], samples[inputs - 1]):.4f}")
 
 if __name__ == "__main__":
     try:
         main()
+    except measure.CircuitFailure as failure:
+        print(f"no figures: {failure}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

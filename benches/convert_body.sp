@@ -1,3 +1,5 @@
+.include ../levels/adc_top.spice
+
 * SOURCE MODEL
 * Supply and references through series resistance, inputs through a column-line
 * impedance, clock and controls with finite edges, bias as a Norton source.

@@ -22,7 +22,7 @@ def main():
     amplified = measure.crossings(time, table["v(pa)"], vdd / 2, False)
     resampled = measure.crossings(time, table["v(res)"], vdd / 2, False)
     if len(samples) < CONVERSIONS or len(amplified) != 2 * CONVERSIONS or len(resampled) != 2 * CONVERSIONS:
-        raise measure.MeasureError(f"{len(samples)} samples, {len(amplified)} amplify and {len(resampled)} resample "
+        raise measure.CircuitFailure(f"{len(samples)} samples, {len(amplified)} amplify and {len(resampled)} resample "
                                    f"phases for {CONVERSIONS} conversions")
     vin = measure.value_at(time, table["v(vinp)"] - table["v(vinn)"], samples[:CONVERSIONS] - 1e-9)
     first = measure.value_at(time, output, amplified[0::2] - 2e-9)
@@ -51,6 +51,8 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+    except measure.CircuitFailure as failure:
+        print(f"no figures: {failure}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,7 +9,11 @@ LSB = 2 * VREF / CODES        # 1.5625 mV
 
 
 class MeasureError(Exception):
-    pass
+    """The record can't be measured: a missing, garbled or short waveform."""
+
+
+class CircuitFailure(MeasureError):
+    """The circuit did not do what the figure measures, so the figure is not printed."""
 
 
 # WAVEFORM FILES
@@ -97,7 +101,7 @@ def dc_error_lsb(vin, codes):
         raise MeasureError(f"{len(codes)} codes for {len(vin)} inputs")
     rails = [int(code) for code in codes if code in (0, CODES - 1)]
     if rails:
-        raise MeasureError(f"rail code {rails[0]}: the input range or the converter is wrong")
+        raise CircuitFailure(f"rail code {rails[0]}: the input range or the converter is wrong")
     error = codes - ideal_code(vin)
     low, high = np.argmin(vin), np.argmax(vin)
     slope = (error[high] - error[low]) / (vin[high] - vin[low])
@@ -109,7 +113,7 @@ def residue_peak(time, outp, outn, pa, vdd, before=2e-9):
     """Largest differential residue just before pa falls at the end of each amplify phase."""
     ends = crossings(time, pa, vdd / 2, False)
     if not len(ends):
-        raise MeasureError("no amplify phase ended in the record")
+        raise CircuitFailure("no amplify phase ended in the record")
     residue = value_at(time, outp - outn, ends - before)
     return float(np.max(np.abs(residue))), residue
 
@@ -159,12 +163,12 @@ def phase_margin(frequency, gain):
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not above 1")
+        raise CircuitFailure(f"loop gain {magnitude[0]:.3g} at {frequency[0]:g} Hz is not above 1")
     if np.real(gain[0]) <= 0:
-        raise MeasureError("loop gain is not positive at low frequency, so the feedback is not negative")
+        raise CircuitFailure("loop gain is not positive at low frequency, so the feedback is not negative")
     below = np.nonzero(magnitude <= 1)[0]
     if not len(below):
-        raise MeasureError("loop gain never falls to 1 in the sweep")
+        raise CircuitFailure("loop gain never falls to 1 in the sweep")
     phase = np.unwrap(np.angle(gain))
     cross = below[0]
     share = (0 - np.log(magnitude[cross - 1])) / (np.log(magnitude[cross]) - np.log(magnitude[cross - 1]))

@@ -149,43 +149,49 @@ wrdata settle.txt {nodes}
     late = table["time"] > 0.9 * table["time"][-1]
     drift = max(float(np.ptp(table[f"v({node})"][late])) for node in ("outp", "outn"))
     if drift > TOLERANCE_V:
-        raise measure.MeasureError(f"outputs still move {1e3 * drift:.2f} mV at the end of the amplify transient")
+        raise measure.CircuitFailure(f"outputs still move {1e3 * drift:.2f} mV at the end of the amplify transient")
     return final
 
 
 def holds(values):
-    lines = []
-    for node in HELD:
-        lines += [f"vhold_{node} hold_{node} 0 {{hold_{node}}}", f"rhold_{node} hold_{node} {node} {HOLD_OHMS}"]
-    lines.append(".param " + " ".join(f"hold_{node}={values[node]:.9f}" for node in HELD))
+    """DC servos that put the capacitor-only nodes where the transient left them.
+
+    Switch leakage ties the summing nodes to others through gigaohms, so a plain 1 TOhm hold from a fixed
+    source leaves them far from the transient. Each servo senses through 1 TOhm into 1 F, so it is open at
+    DC and gone above a microhertz, and feeds its node from a current source. The CMFB output is servoed
+    on the output common mode instead of on itself: with the refresh switches frozen the common-mode loop
+    is open at DC, and a nanovolt on vcmfb moves the outputs by millivolts.
+    """
+    lines = [f"bsense_cm sense_cm 0 v={{(v(outp) + v(outn))/2}}"]
+    for node, sensed, sign in (("sump", "sump", 1), ("sumn", "sumn", 1), ("vcmfb_x", "sense_cm", -1)):
+        target = (values["outp"] + values["outn"]) / 2 if node == "vcmfb_x" else values[node]
+        source, sink = (node, "0") if sign > 0 else ("0", node)
+        lines += [f"rhold_{node} {sensed} servo_{node} {HOLD_OHMS}",
+                  f"chold_{node} servo_{node} 0 1",
+                  f"vtarget_{node} target_{node} 0 {target:.9f}",
+                  f"ghold_{node} {source} {sink} servo_{node} target_{node} 1e-3"]
     return "\n".join(lines)
 
 
 def operating_point(folder, video, target):
-    """Hold the capacitor-only nodes at the transient's values; one correction takes out the leakage drop."""
-    hold = dict(target)
     nodes = " ".join(f"v({node})" for node in COMPARED)
-    for attempt in range(3):
-        control = f"\n.control\nop\nprint {nodes}\n.endc\n"
-        run(folder, f"op{attempt}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(hold) + control)
-        text = (folder / f"op{attempt}.log").read_text()
-        found = {}
-        for node in COMPARED:
-            match = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*(\S+)", text)
-            if not match:
-                raise measure.MeasureError(f"the operating point printed no v({node})")
-            found[node] = float(match[1])
-        for node in HELD:
-            hold[node] += target[node] - found[node]
+    control = f"\n.control\nop\nprint {nodes}\n.endc\n"
+    run(folder, "op", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(target) + control)
+    text = (folder / "op.log").read_text()
+    found = {}
+    for node in COMPARED:
+        match = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*(\S+)", text)
+        if not match:
+            raise measure.MeasureError(f"the operating point printed no v({node})")
+        found[node] = float(match[1])
     worst = max(COMPARED, key=lambda node: abs(found[node] - target[node]))
     moved = abs(found[worst] - target[worst])
     print(f"op_shift_mv = {1e3 * moved:.3f}")
     if moved > TOLERANCE_V:
-        raise measure.MeasureError(f"the operating point moves v({worst}) by {1e3 * moved:.1f} mV from the transient")
-    return hold
+        raise measure.CircuitFailure(f"the operating point moves v({worst}) by {1e3 * moved:.1f} mV from the transient")
 
 
-def loop(folder, video, hold, injection, names):
+def loop(folder, video, target, injection, names):
     """Two AC runs of the double injection; returns frequency and the columns asked for."""
     results = []
     for index, (volts, amps) in enumerate(injection):
@@ -201,13 +207,13 @@ wrdata ac{index}.txt {' '.join(names[index])}
 """
         if index:
             control = control.replace(f".param {volts}=1 {amps}=0", f".param {volts}=0 {amps}=1")
-        run(folder, f"ac_{injection[0][0]}_{index}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(hold) + control)
+        run(folder, f"ac_{injection[0][0]}_{index}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(target) + control)
         results.append(read_complex(folder / f"ac{index}.txt", names[index]))
     return results
 
 
 def read_complex(path, names):
-    """wrdata writes a complex vector as a real and an imaginary column."""
+    """wrdata writes the frequency once, then each complex vector as a real and an imaginary column."""
     lines = path.read_text().split("\n") if path.is_file() else []
     if not lines:
         raise measure.MeasureError(f"{path}: no AC data")
@@ -216,41 +222,52 @@ def read_complex(path, names):
         data = np.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise measure.MeasureError(f"{path}: not a table of numbers") from None
-    if data.ndim != 2 or data.shape[1] != 2 * (len(names) + 1) or len(data) < 10:
+    if data.ndim != 2 or data.shape[1] != 1 + 2 * len(names) or len(data) < 10:
         raise measure.MeasureError(f"{path}: {data.shape} is not {len(names)} complex columns")
     frequency = data[:, 0]
-    return frequency, [data[:, 2 + 2 * index] + 1j * data[:, 3 + 2 * index] for index in range(len(names))]
+    return frequency, [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
+
+
+def margin(name, frequency, gain):
+    try:
+        print(f"{name} = {measure.phase_margin(frequency, gain):.2f}")
+    except measure.CircuitFailure as failure:
+        print(f"{name} not measured: {failure}")
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     video = float(os.environ.get("SIGNOFF_VIDEO", "1"))
     target = settle(folder, video)
-    hold = operating_point(folder, video, target)
+    operating_point(folder, video, target)
 
     # DIFFERENTIAL LOOP
     (frequency, (vx, vy, sum_p, sum_n)), (_, (current,)) = loop(
-        folder, video, hold, [("dm_volts", "dm_amps"), ("dm_volts", "dm_amps")],
+        folder, video, target, [("dm_volts", "dm_amps"), ("dm_volts", "dm_amps")],
         [["v(outp_x)", "v(outp)", "v(sump)", "v(sumn)"], ["i(vprobe_p)"]])
     differential = measure.loop_gain(vx, vy, -current)
     open_loop = 2 * vx / (sum_n - sum_p)
 
     # COMMON-MODE LOOP
     (frequency_cm, (cx, cy)), (_, (ccurrent,)) = loop(
-        folder, video, hold, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
+        folder, video, target, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
         [["v(vcmfb_x)", "v(vcmfb)"], ["i(vprobe_cm)"]])
     common = measure.loop_gain(cx, cy, -ccurrent)
 
-    print(f"loop_gain_dm_db = {measure.gain_db(differential[0]):.2f}")
-    print(f"loop_gain_cm_db = {measure.gain_db(common[0]):.2f}")
+    # the 1 TOhm holds load Cf below a few hertz, so the loop gains are read at 10 Hz
+    low = int(np.searchsorted(frequency, 10.0))
+    print(f"loop_gain_dm_db = {measure.gain_db(differential[low]):.2f}")
+    print(f"loop_gain_cm_db = {measure.gain_db(common[low]):.2f}")
     print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
-    print(f"pm_dm_deg = {measure.phase_margin(frequency, differential):.2f}")
-    print(f"pm_cm_deg = {measure.phase_margin(frequency_cm, common):.2f}")
+    margin("pm_dm_deg", frequency, differential)
+    margin("pm_cm_deg", frequency_cm, common)
 
 
 if __name__ == "__main__":
     try:
         main()
+    except measure.CircuitFailure as failure:
+        print(f"no figures: {failure}")
     except measure.MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-rajcyclicradix first conversions after a supply ramp, video then stills
+rajcyclicradix first conversions after a supply ramp
 * vdd ramps in 5 us with the clock scaled to it, and rst_n rises 2 clocks after vdd settles.
 .param video=1
 .param tclk={video > 0.5 ? 250n : 1u}
@@ -58,12 +58,7 @@ cdone done 0 20f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata startup_video.txt v(vinp) v(vinn) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.pa) v(vdd)
-+ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(done)
-alterparam video=0
-reset
-tran 1n 78u 0 5n
-wrdata startup_stills.txt v(vinp) v(vinn) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.pa) v(vdd)
+wrdata startup.txt v(vinp) v(vinn) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.pa) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(done)
 .endc
 .end

@@ -1,25 +1,27 @@
 .subckt cmp_mux vinp vinn outp outn ps psb pr prb cmpp cmpn vdd vss
 
 * INPUT GATES
-* The bus settles through 1 kOhm sources into about 0.3 pF, so small
-* switches are enough. Low threshold keeps both halves on near 0.9 V at ss_cold.
-* small, bus time constant well under 10 ns
-xm1 vinp ps cmpp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice the nfet width for mobility
-xm2 vinp psb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* small, bus time constant well under 10 ns
-xm3 vinn ps cmpn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice the nfet width for mobility
-xm4 vinn psb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The comparator inputs draw a slowly decaying current of some tens of nA
+* after each step, so the switches are sized to keep the bus within 0.1 mV of
+* its source rather than for speed. Low threshold keeps both halves on near
+* 0.9 V at ss_cold.
+* 0.9 kOhm with the pfet at tt, 2.7 kOhm at ss_cold
+xm1 vinp ps cmpp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* twice the nfet width for hole mobility
+xm2 vinp psb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.9 kOhm with the pfet at tt, 2.7 kOhm at ss_cold
+xm3 vinn ps cmpn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* twice the nfet width for hole mobility
+xm4 vinn psb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * RESIDUE GATES
-* small, bus time constant well under 10 ns
-xm5 outp pr cmpp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice the nfet width for mobility
-xm6 outp prb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* small, bus time constant well under 10 ns
-xm7 outn pr cmpn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* twice the nfet width for mobility
-xm8 outn prb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.9 kOhm with the pfet at tt, 2.7 kOhm at ss_cold
+xm5 outp pr cmpp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* twice the nfet width for hole mobility
+xm6 outp prb cmpp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.9 kOhm with the pfet at tt, 2.7 kOhm at ss_cold
+xm7 outn pr cmpn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* twice the nfet width for hole mobility
+xm8 outn prb cmpn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 .ends

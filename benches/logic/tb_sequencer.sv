@@ -98,8 +98,7 @@ module tb_sequencer;
   logic [31:0] plan_digits[$];
   int          plan_ideal[$];
   bit          bubbles = 1'b0;
-  bit          random_thermo = 1'b1;  // thermo outside the plan: random or X
-  bit          x_thermo = 1'b1;
+  bit          x_thermo = 1'b1;       // thermo in reset: X or random
 
   function automatic logic [31:0] pack_digit(input logic [31:0] digits, input int k, input int c);
     logic [31:0] result;
@@ -117,7 +116,6 @@ module tb_sequencer;
   bit          live_planned;
   int          expect_code;
   int          expect_ideal;
-  bit          expect_valid;
   int          last_code;
   bit          code_known;
   bit          reset_seen = 1'b0;

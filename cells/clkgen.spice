@@ -1,0 +1,181 @@
+.subckt clkgen clk samp amp res speed rst_n ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss
+
+* INPUT BUFFERS
+xi_clk1 clk clk_n vdd vss clkgen_inv
+xi_clk2 clk_n clk_p vdd vss clkgen_inv
+xi_samp1 samp samp_n vdd vss clkgen_inv
+xi_samp2 samp_n samp_p vdd vss clkgen_inv
+xi_amp1 amp amp_n vdd vss clkgen_inv
+xi_amp2 amp_n amp_p vdd vss clkgen_inv
+xi_res1 res res_n vdd vss clkgen_inv
+xi_res2 res_n res_p vdd vss clkgen_inv
+xi_speed1 speed speed_n vdd vss clkgen_inv
+xi_speed2 speed_n speed_p vdd vss clkgen_inv
+xi_reset rst_n reset_p vdd vss clkgen_inv
+
+* LAST PERIOD WAS RES
+* Latch of res while clk is low, so the first period of samp can be told from the second.
+xg_last1 res_p clk_n last_set_n vdd vss clkgen_nand2
+xg_last2 res_n clk_n last_clear_n vdd vss clkgen_nand2
+xg_last3 last_set_n last_n last vdd vss clkgen_nand2
+xg_last4 last_clear_n last last_n vdd vss clkgen_nand2
+
+* STROBE
+* pc rises once pe is seen low (or at the start of samp after res) and falls with clk.
+xg_pc1 amp_p peb strobe_amp_n vdd vss clkgen_nand2
+xg_pc2 samp_p last strobe_samp_n vdd vss clkgen_nand2
+xg_pc3 strobe_amp_n strobe_samp_n strobe vdd vss clkgen_nand2
+xg_pc4 clk_p strobe pc_n vdd vss clkgen_nand2
+xi_pc pc_n pc vdd vss clkgen_inv wn=2 wp=4 nf=2
+xd_pc_late pc pc_late vdd vss clkgen_delay rl=20 cw=3 cl=2
+
+* SAMPLE AND RESAMPLE HOLD
+* Each sampling switch stays on until the strobe has been seen.
+xg_hs1 pc_late amp_p clear_s_n vdd vss clkgen_nand2
+xi_hs2 clear_s_n clear_s vdd vss clkgen_inv
+xg_hs3 clear_s held_s_n held_s vdd vss clkgen_nor2
+xg_hs4 samp_p held_s held_s_n vdd vss clkgen_nor2
+xg_hr1 pc_late reset_p clear_r_n vdd vss clkgen_nor2
+xi_hr2 clear_r_n clear_r vdd vss clkgen_inv
+xg_hr3 clear_r held_r_n held_r vdd vss clkgen_nor2
+xg_hr4 res_p held_r held_r_n vdd vss clkgen_nor2
+
+* NON-OVERLAP STRETCH
+xd_pa_late pa pa_late vdd vss clkgen_delay rl=40 cw=5 cl=2
+xg_pa_ext pa pa_late pa_ext_n vdd vss clkgen_nor2
+xi_pa_ext pa_ext_n pa_ext vdd vss clkgen_inv
+xd_pr_late pr pr_late vdd vss clkgen_delay rl=40 cw=5 cl=2
+xg_pr_ext pr pr_late pr_ext_n vdd vss clkgen_nor2
+xi_pr_ext pr_ext_n pr_ext vdd vss clkgen_inv
+
+* RESET TIMER
+* pz ends a set time after amp rises, chosen by speed.
+* Only the selected timer runs, to save the charge of the idle one.
+xg_run_video amp_p speed_p run_video_n vdd vss clkgen_nand2
+xg_run_stills amp_p speed_n run_stills_n vdd vss clkgen_nand2
+xt_video run_video_n done_video vdd vss clkgen_timer rl=235 cw=7 cl=4 nf=1
+xt_stills run_stills_n done_stills vdd vss clkgen_timer rl=285 cw=21 cl=4 nf=3
+xg_sel1 done_video speed_p sel_video_n vdd vss clkgen_nand2
+xg_sel2 done_stills speed_n sel_stills_n vdd vss clkgen_nand2
+xg_sel3 sel_video_n sel_stills_n timed vdd vss clkgen_nand2
+
+* PHASE LOGIC
+xg_pe pa_ext amp_p pe_pre vdd vss clkgen_nor2
+xg_pr pa_ext held_r_n pr_pre vdd vss clkgen_nor2
+xg_ps pr_ext held_s_n ps_pre vdd vss clkgen_nor2
+xg_pz1 pr res_p pa_ext pz_block_n vdd vss clkgen_nor3
+xi_pz2 pz_block_n pz_block vdd vss clkgen_inv
+xg_pz3 timed pz_block pz_pre vdd vss clkgen_nor2
+xd_pz_late pzb pz_clear vdd vss clkgen_delay rl=30 cw=5 cl=2
+xg_pa1 amp_p timed pz_clear pa_pre_n vdd vss clkgen_nand3
+xi_pa2 pa_pre_n pa_pre vdd vss clkgen_inv
+
+* PHASE DRIVERS
+xd_ps ps_pre ps psb vdd vss clkgen_driver
+xd_pe pe_pre pe peb vdd vss clkgen_driver
+xd_pr pr_pre pr prb vdd vss clkgen_driver
+xd_pa pa_pre pa pab vdd vss clkgen_driver
+xd_pz pz_pre pz pzb vdd vss clkgen_driver
+
+* CMFB REFRESH TOGGLE
+* Toggles on clk delayed past the pe or pa fall at the same edge
+xd_clk_late clk_p tick vdd vss clkgen_delay rl=120 cw=3 cl=2
+xg_ff1 store_d hold_c store_c vdd vss clkgen_nand2
+xg_ff2 store_c tick hold_c vdd vss clkgen_nand2
+xg_ff3 hold_c tick store_d hold_d vdd vss clkgen_nand3
+xg_ff4 hold_d toggle_n store_d vdd vss clkgen_nand2
+xg_ff5 hold_c toggle_n toggle vdd vss clkgen_nand2
+xg_ff6 toggle hold_d toggle_n vdd vss clkgen_nand2
+
+* Non-overlap from the opposite phase as driven
+xg_p1 toggle_n p2_seen p1_pre vdd vss clkgen_nor2
+xg_p2 toggle p1_seen p2_pre vdd vss clkgen_nor2
+xi_p1_seen1 p1 p1_seen_n vdd vss clkgen_inv
+xi_p1_seen2 p1_seen_n p1_seen vdd vss clkgen_inv
+xi_p2_seen1 p2 p2_seen_n vdd vss clkgen_inv
+xi_p2_seen2 p2_seen_n p2_seen vdd vss clkgen_inv
+xd_p1 p1_pre p1 p1b vdd vss clkgen_driver_small
+xd_p2 p2_pre p2 p2b vdd vss clkgen_driver_small
+
+* PRESET
+xd_pst reset_p pst pstb vdd vss clkgen_driver_small
+
+.ends clkgen
+
+* HELPERS
+
+.subckt clkgen_inv a y vdd vss wn=0.42 wp=0.84 nf=1
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf={nf} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58*nf} ps={2*wn+0.58*nf} $ width set per instance
+xm2 y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf={nf} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58*nf} ps={2*wp+0.58*nf} $ twice wn for even edges
+.ends clkgen_inv
+
+.subckt clkgen_nand2 a b y vdd vss
+xm1 y a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair at twice width
+xm2 mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ stacked pair at twice width
+xm3 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as inverter pull-up
+xm4 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as inverter pull-up
+.ends clkgen_nand2
+
+.subckt clkgen_nand3 a b c y vdd vss
+xm1 y a mid1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three at three times width
+xm2 mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three at three times width
+xm3 mid2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ stack of three at three times width
+xm4 y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as inverter pull-up
+xm5 y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as inverter pull-up
+xm6 y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ same as inverter pull-up
+.ends clkgen_nand3
+
+.subckt clkgen_nor2 a b y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm3 mid a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pair at twice width
+xm4 y b mid vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ stacked pair at twice width
+.ends clkgen_nor2
+
+.subckt clkgen_nor3 a b c y vdd vss
+xm1 y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm2 y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm3 y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xm4 mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three, not timing critical
+xm5 mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three, not timing critical
+xm6 y c mid2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of three, not timing critical
+.ends clkgen_nor3
+
+* Non-inverting RC delay. The MOS gate capacitor is smaller in the slow corner and
+* larger in the fast one, which offsets part of the resistor spread.
+.subckt clkgen_delay a y vdd vss rl=20 cw=1 cl=4
+xi1 a drive vdd vss clkgen_inv
+xr1 drive node vss sky130_fd_pr__res_high_po w=0.35 l={rl} $ length sets the delay
+xm1 vss node vss vss sky130_fd_pr__nfet_01v8 w={cw} l={cl} nf=1 ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58} ps={2*cw+0.58} $ gate area sets the delay
+xi2 node sense vdd vss clkgen_inv
+xi3 sense sharp vdd vss clkgen_inv
+xi4 sharp y vdd vss clkgen_inv
+.ends clkgen_delay
+
+* Phase driver for about 1 pF of switch gates, with its complement one stage behind
+.subckt clkgen_driver a y yb vdd vss
+xi1 a true1 vdd vss clkgen_inv wn=1 wp=2
+xi2 true1 y vdd vss clkgen_inv wn=5.04 wp=12 nf=4
+xi3 a comp1 vdd vss clkgen_inv wn=1 wp=2
+xi4 comp1 comp2 vdd vss clkgen_inv wn=1 wp=2
+xi5 comp2 yb vdd vss clkgen_inv wn=5.04 wp=12 nf=4
+.ends clkgen_driver
+
+* Smaller pair for the strobe, CMFB and preset lines
+.subckt clkgen_driver_small a y yb vdd vss
+xi1 a true1 vdd vss clkgen_inv
+xi2 true1 y vdd vss clkgen_inv wn=1 wp=2
+xi3 a comp1 vdd vss clkgen_inv
+xi4 comp1 comp2 vdd vss clkgen_inv
+xi5 comp2 yb vdd vss clkgen_inv wn=1 wp=2
+.ends clkgen_driver_small
+
+* Timer: y rises a set time after a_n falls. A PMOS gate capacitor and a detector with
+* a strong pull-down gave the least spread over process and temperature.
+.subckt clkgen_timer a_n y vdd vss rl=235 cw=7 cl=4 nf=1
+xi1 a_n drive vdd vss clkgen_inv wn=1 wp=2
+xr1 drive node vss sky130_fd_pr__res_high_po w=0.35 l={rl} $ length sets the delay
+xm1 vdd node vdd vdd sky130_fd_pr__pfet_01v8 w={cw} l={cl} nf={nf} ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58*nf} ps={2*cw+0.58*nf} $ gate area sets the delay
+xi2 node sense vdd vss clkgen_inv wn=1 wp=0.84
+xi3 sense y vdd vss clkgen_inv
+.ends clkgen_timer
