@@ -2,10 +2,10 @@ rajcyclicradix +2Vref/3 comparator offset on the ladder
 * A slow ramp crosses the threshold while the comparator strobes at 20 MHz; the input at
 * the first high decision, less the tap difference, is the offset of this mismatch sample.
 .param tstrobe=50n
-.param tramp=16u
+.param tramp=8u
 .param vcmin=0.9
 .param vthreshold={2*0.8/3}
-.param vspan=80m
+.param vspan=40m
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -26,10 +26,13 @@ xcmp inp inn tap5 tap1 clk q qb vdd 0 comparator
 cq q 0 20f
 cqb qb 0 20f
 
-.save v(inp) v(inn) v(tap5) v(tap1) v(q)
+* input and tap differences, for the measures
+bdin din 0 v={v(inp) - v(inn)}
+bdth dth 0 v={v(tap5) - v(tap1)}
+
+.save v(din) v(dth) v(q)
 .tran 1n {tramp} 0 2n
-.meas tran tflip when v(q)={vdd/2} rise=1
-.meas tran vtrip find v(inp,inn) at=tflip
-.meas tran vtaps find v(tap5,tap1) at=tflip
+.meas tran vtrip find v(din) when v(q)='vdd/2' rise=1
+.meas tran vtaps find v(dth) when v(q)='vdd/2' rise=1
 .meas tran offset_mv param='1000*(vtrip - vtaps)'
 .end

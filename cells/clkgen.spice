@@ -21,8 +21,10 @@ xg_last3 last_set_n last_n last vdd vss clkgen_nand2
 xg_last4 last_clear_n last last_n vdd vss clkgen_nand2
 
 * STROBE
-* pc rises once pe is seen low (or at the start of samp after res) and falls with clk.
-xg_pc1 amp_p peb strobe_amp_n vdd vss clkgen_nand2
+* pc rises once pe is seen low (or at the start of samp after res) and falls with clk or
+* when pa rises. The pab term keeps pc low at the amp to res edge, where amp is still high
+* for the sequencer's delay; a strobe there would move t1..t5 under a closed pa.
+xg_pc1 amp_p peb pab strobe_amp_n vdd vss clkgen_nand3
 xg_pc2 samp_p last strobe_samp_n vdd vss clkgen_nand2
 xg_pc3 strobe_amp_n strobe_samp_n strobe vdd vss clkgen_nand2
 xg_pc4 clk_p strobe pc_n vdd vss clkgen_nand2
