@@ -1,7 +1,6 @@
 import argparse
 import os
 import pathlib
-import sys
 
 import numpy as np
 
@@ -64,10 +63,4 @@ def power(table, time, vdd, inputs):
     print(f"power_mw = {1e3 * measure.average_power(time, pins, samples[1], samples[inputs - 1]):.4f}")
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.CircuitFailure as failure:
-        print(f"no figures: {failure}")
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main)

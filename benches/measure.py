@@ -1,5 +1,6 @@
 import math
 import pathlib
+import sys
 
 import numpy as np
 
@@ -178,3 +179,16 @@ def phase_margin(frequency, gain):
 
 def gain_db(value):
     return float(20 * np.log10(np.abs(value)))
+
+
+# SCRIPT ENTRY
+
+def run(main):
+    """Runs a bench script: a circuit failure prints no figure, an unreadable record exits non-zero."""
+    try:
+        main()
+    except CircuitFailure as failure:
+        print(f"no figures: {failure}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

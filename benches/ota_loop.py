@@ -2,7 +2,6 @@ import os
 import pathlib
 import re
 import subprocess
-import sys
 
 import numpy as np
 
@@ -264,10 +263,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.CircuitFailure as failure:
-        print(f"no figures: {failure}")
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main)

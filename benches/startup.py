@@ -1,6 +1,5 @@
 import os
 import pathlib
-import sys
 
 import numpy as np
 
@@ -38,10 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.CircuitFailure as failure:
-        print(f"no figures: {failure}")
-    except measure.MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main)

@@ -62,14 +62,16 @@ module tb_sequencer;
     return s;
   endfunction
 
-  function automatic int reference_code(input int s);
-    int value;
-    value = 512 + floor_div(256 * longint'(s), 6561);
+  function automatic int clamp_code(input int value);
     if (value < 0)
-      value = 0;
+      return 0;
     if (value > 1023)
-      value = 1023;
+      return 1023;
     return value;
+  endfunction
+
+  function automatic int reference_code(input int s);
+    return clamp_code(512 + floor_div(256 * longint'(s), 6561));
   endfunction
 
   function automatic logic [4:0] thermometer(input int c, input bit bubble);
@@ -292,13 +294,7 @@ module tb_sequencer;
   endfunction
 
   function automatic int ideal_code(input real x);
-    int value;
-    value = 512 + int'($floor(512.0 * x));
-    if (value < 0)
-      value = 0;
-    if (value > 1023)
-      value = 1023;
-    return value;
+    return clamp_code(512 + int'($floor(512.0 * x)));
   endfunction
 
   task plan_inputs(input int points);
