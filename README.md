@@ -21,7 +21,38 @@ sequencer's overlap-and-add recovers. A speed pin selects 250 kS/s video (4 MHz 
    sequencer (SystemVerilog, d_cosim in simulation) ──► samp, amp, res, code[9:0], done
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from the schematic (leaf cells with junction areas and the estimated wire
+loads of `levels/`). The converter, start-up and MDAC figures come from `.ci/run` of commit
+bb0dca6 in a clean clone on 2026-12-20; the loop and comparator figures come from
+`signoff sim signoff/rajcyclicradix.toml ota_loop` (every corner) and `... comp_offset --corner tt`
+on the same tree. MDAC corners that had not finished when this table was written are left
+blank. No figure comes from the model or from an extracted layout yet, because neither exists.
+Limits are the specification's.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.86 | 0.00 | 0.00 | 385.7 (missed) |
+| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 215.9 (missed) | | | |
+| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.43 | 0.00 | 0.00 | 0.43 |
+| Largest residue, 250 kS/s (V) | 0.8 | 1.39 (missed) | 0.45 | 0.45 | 1.92 (missed) |
+| Largest residue, 62.5 kS/s (V) | 0.8 | 0.44 | 0.45 | 0.36 | 1.90 (missed) |
+| Power, 250 kS/s (mW) | 1.0 at tt | 0.197 | | | |
+| Power, 62.5 kS/s (mW) | 0.35 at tt | 0.074 | | | |
+| First conversion after start-up (LSB) | 1 | 0 | 0 | 0 | 0 |
+| MDAC gain, video, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9986, 2.9931 | | 2.9819, 2.9840 (missed) | |
+| Phase margin, differential loop (deg) | 60 | 85.9 / 81.9 | 101.2 / 86.7 | 92.5 / 84.5 | 82.7 / 81.1 |
+| Phase margin, common-mode loop (deg) | 50 | 66.7 / 63.4 | 67.4 / 63.3 | 66.7 / 63.6 | 66.9 / 63.7 |
+| OTA DC gain in amplify (dB) | none (budget 80 at tt, 76) | 81.8 / 83.4 | 81.3 / 83.0 | 78.6 / 80.7 | 81.3 / 83.2 |
+| Comparator offset sigma, 30 samples (mV) | 12 at tt | 12.43 (missed) | | | |
+
+Loop figures are given as video / stills. The OTA gain is the small-signal gain at the amplify
+bias point, with a residue of -0.1 V; at ±0.4 V per side it is lower (`ota_gain_swing` in
+`signoff/pending`).
+
+The misses share one cause, listed in `signoff/pending`: a comparator sometimes decides a residue
+180 to 250 mV from its threshold the wrong way, beyond the 133 mV that the redundancy absorbs.
 
 ## Commands
 
@@ -51,7 +82,24 @@ the locked limits. The eight leaf cells are listed with their schematics, and th
 include the levels (`levels/`) above them. Everything not met yet, and every part of the
 specification not built yet, is listed with its reason in `signoff/pending`.
 
-BENCH_TIMES
+## Run times
+
+Each bench run is one ngspice process on one core. The times below are wall-clock minutes of
+each run in the `.ci/run` of commit bb0dca6 on 8 cores, read from the run folders' file times.
+That run had taken 57 minutes when the MDAC runs at the slow corners were still going, so the
+whole run is far over the 30 minutes aimed at. Its total was not known when this was written,
+and the miss stands in `signoff/pending` as `ci_time`.
+
+| Bench | Runs | Minutes per run | Minutes in all |
+|---|---|---|---|
+| convert_video | 4 | 29 to 32 | 123.9 |
+| convert_stills | 1 | 37.6 | 37.6 |
+| convert_stills4 | 4 | 18 to 20 | 76.9 |
+| startup | 4 | 16 to 20 | 70.3 |
+| mdac | 8 | 21 (tt, video); the rest unfinished when this was written | |
+| ota_loop | 8 | 0.6 to 1.5 | 6.9 |
+| comp_offset | 30 | about 0.1 | about 3 |
+| logic | 1 | under 1 | under 1 |
 
 ## Files
 
