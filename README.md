@@ -110,4 +110,4 @@ and the miss stands in `signoff/pending` as `ci_time`.
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, their measurement scripts and the logic bench |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | the design review, design notes and notes on design failures |
+| `doc/` | the design review, the phase generator's timing, and notes on design failures, whose figures come from block runs in scratch decks outside CI, made while each failure was found |
