@@ -8,7 +8,6 @@ import numpy as np
 import measure
 
 HOLD_OHMS = "1e12"
-HELD = ["sump", "sumn", "vcmfb_x"]
 COMPARED = ["outp", "outn", "sump", "sumn", "vcmfb_x", "vcm"]
 TOLERANCE_V = 5e-3
 
@@ -161,7 +160,7 @@ def holds(values):
     on the output common mode instead of on itself: with the refresh switches frozen the common-mode loop
     is open at DC, and a nanovolt on vcmfb moves the outputs by millivolts.
     """
-    lines = [f"bsense_cm sense_cm 0 v={{(v(outp) + v(outn))/2}}"]
+    lines = ["bsense_cm sense_cm 0 v={(v(outp) + v(outn))/2}"]
     for node, sensed, sign in (("sump", "sump", 1), ("sumn", "sumn", 1), ("vcmfb_x", "sense_cm", -1)):
         target = (values["outp"] + values["outn"]) / 2 if node == "vcmfb_x" else values[node]
         source, sink = (node, "0") if sign > 0 else ("0", node)
