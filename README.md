@@ -41,7 +41,7 @@ Limits are the specification's.
 | Power, 250 kS/s (mW) | 1.0 at tt | 0.197 | | | |
 | Power, 62.5 kS/s (mW) | 0.35 at tt | 0.074 | | | |
 | First conversion after start-up (LSB) | 1 | 0 | 0 | 0 | 0 |
-| MDAC gain, video, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9986, 2.9931 | | 2.9819, 2.9840 (missed) | |
+| MDAC gain, video, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9986, 2.9931 | | 2.9819, 2.9840 (missed) | 2.9989, 2.9955 |
 | Phase margin, differential loop (deg) | 60 | 85.9 / 81.9 | 101.2 / 86.7 | 92.5 / 84.5 | 82.7 / 81.1 |
 | Phase margin, common-mode loop (deg) | 50 | 66.7 / 63.4 | 67.4 / 63.3 | 66.7 / 63.6 | 66.9 / 63.7 |
 | OTA DC gain in amplify (dB) | none (budget 80 at tt, 76) | 81.8 / 83.4 | 81.3 / 83.0 | 78.6 / 80.7 | 81.3 / 83.2 |
@@ -96,7 +96,7 @@ and the miss stands in `signoff/pending` as `ci_time`.
 | convert_stills | 1 | 37.6 | 37.6 |
 | convert_stills4 | 4 | 18 to 20 | 76.9 |
 | startup | 4 | 16 to 20 | 70.3 |
-| mdac | 8 | 21 (tt, video); the rest unfinished when this was written | |
+| mdac | 8 | about 20 in video at tt, ss_hot and ff_hot; the stills runs and ss_cold in video took over 30 and were cut at 45 | |
 | ota_loop | 8 | 0.6 to 1.5 | 6.9 |
 | comp_offset | 30 | about 0.1 | about 3 |
 | logic | 1 | under 1 | under 1 |
