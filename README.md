@@ -96,7 +96,7 @@ and the miss stands in `signoff/pending` as `ci_time`.
 | convert_stills | 1 | 37.6 | 37.6 |
 | convert_stills4 | 4 | 18 to 20 | 76.9 |
 | startup | 4 | 16 to 20 | 70.3 |
-| mdac | 8 | about 20 in video at tt, ss_hot and ff_hot; the stills runs and ss_cold in video took over 30 and were cut at 45 | |
+| mdac | 8 | 12 to 23 in video at tt, ss_hot and ff_hot; ss_cold in video and every stills run were still going after 30 to 40, so the bench is now cut at 45 | |
 | ota_loop | 8 | 0.6 to 1.5 | 6.9 |
 | comp_offset | 30 | about 0.1 | about 3 |
 | logic | 1 | under 1 | under 1 |
