@@ -62,5 +62,6 @@ def power(table, time, vdd, inputs):
     pins = [(table[volts], table[amps]) for volts, amps in PINS]
     print(f"power_mw = {1e3 * measure.average_power(time, pins, samples[1], samples[inputs - 1]):.4f}")
 
+
 if __name__ == "__main__":
     measure.run(main)

@@ -92,7 +92,7 @@ and the miss stands in `signoff/pending` as `ci_time`.
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| convert_video | 4 | 29 to 32 | 123.9 |
+| convert_video | 5 (4 corners and the cold, low-supply stretch row) | 29 to 32 at the corners | 123.9 for the corners; the stretch run was still going |
 | convert_stills | 1 | 37.6 | 37.6 |
 | convert_stills4 | 4 | 18 to 20 | 76.9 |
 | startup | 4 | 16 to 20 | 70.3 |
