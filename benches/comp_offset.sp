@@ -1,11 +1,13 @@
 rajcyclicradix +2Vref/3 comparator offset on the ladder
 * A slow ramp crosses the threshold while the comparator strobes at 20 MHz; the input at
 * the first high decision, less the tap difference, is the offset of this mismatch sample.
+* Decisions before the third strobe are ignored, because the SR latch starts from an
+* operating point that may hold q high.
 .param tstrobe=50n
-.param tramp=8u
+.param tramp=12u
 .param vcmin=0.9
 .param vthreshold={2*0.8/3}
-.param vspan=40m
+.param vspan=60m
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 0.5
@@ -32,7 +34,7 @@ bdth dth 0 v={v(tap5) - v(tap1)}
 
 .save v(din) v(dth) v(q)
 .tran 1n {tramp} 0 2n
-.meas tran vtrip find v(din) when v(q)='vdd/2' rise=1
-.meas tran vtaps find v(dth) when v(q)='vdd/2' rise=1
+.meas tran vtrip find v(din) when v(q)='vdd/2' rise=1 from={3*tstrobe}
+.meas tran vtaps find v(dth) when v(q)='vdd/2' rise=1 from={3*tstrobe}
 .meas tran offset_mv param='1000*(vtrip - vtaps)'
 .end

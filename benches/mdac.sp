@@ -105,9 +105,6 @@ xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa p
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc
 
 .save v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(digit) v(vdd)
-* No decision of the comparators is used here, so the default reltol serves and the run
-* takes a fifth of the time that the configuration's 1e-4 gives it.
-.options reltol=1e-3
 .tran 1n {tstop} 0 5n
 
 .control

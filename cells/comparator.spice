@@ -1,87 +1,131 @@
 .subckt comparator inp inn thp thn clk q qb vdd vss
 
 * PREAMPLIFIER
-* The two input pairs sit in a static stage ahead of the StrongARM latch. With
-* the pairs on the clocked tail, every strobe formed their channels afresh and
-* pulled each gate by a charge set by its own voltage, which moved the outer
-* thresholds by over 100 mV through the shared bus.
+* Each of the four input devices carries its own poly resistor to one shared tail.
+* With the resistors well above 1/gm the side currents differ by
+* ((inp - inn) - (thp - thn))/R whatever the bus and ladder common modes. Plain
+* parallel devices on one tail balance their exponential currents instead, so the
+* outer trip points moved by twice any offset between the bus and ladder common modes.
 * Side a carries inn and thp, side b carries inp and thn, so pa rises when
-* (inp - inn) exceeds (thp - thn). One shared tail keeps the trip point
-* symmetric whatever the pairs' nonlinearity.
-* long triode tail near 1 uA, gate on vdd because the cell has no bias input
-xm1 tail vdd tailm vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* second half of the tail, W=0.42 at L=20 does not converge at ss
-xm2 tailm vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* (inp - inn) exceeds (thp - thn).
+
+* tail reference near 1 uA
+xm1 nref vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* reference diode
+xm2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* first stage tail, eight reference units
+xm3 tail1 nref vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=1.16 as=1.45 pd=9.16 ps=11.45
+* second stage tail, four reference units
+xm4 tail2 nref vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=2 ad=0.58 as=0.87 pd=4.58 ps=6.87
+
 * W*L = 8 um2 for offset
-xm3 pb inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm5 pb1 inp sinp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W*L = 8 um2 for offset
-xm4 pb thn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm6 pb1 thn sthn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W*L = 8 um2 for offset
-xm5 pa inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm7 pa1 inn sinn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * W*L = 8 um2 for offset
-xm6 pa thp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* triode load near 400 kOhm, gain 1.7 to 6
-xm7 pa vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* triode load near 400 kOhm, gain 1.7 to 6
-xm8 pb vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=10 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm8 pa1 thp sthp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* 175 kOhm each, so that a device still conducts 0.3 V below the mean gate
+xr1 sinp tail1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+xr2 sthn tail1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+xr3 sinn tail1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+xr4 sthp tail1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+
+* equal to the degeneration for unity gain, 0.7 V drop
+xr5 vdd pa1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+xr6 vdd pb1 vss sky130_fd_pr__res_high_po w=0.35 l=175
+
+* SECOND STAGE
+* W*L = 16 um2 for offset
+xm9 pb pa1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* W*L = 16 um2 for offset
+xm10 pa pb1 tail2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 0.3 V drop, gain near 8
+xr7 vdd pa vss sky130_fd_pr__res_high_po w=0.35 l=150
+xr8 vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * STRONGARM LATCH
 * short for speed
-xm9 ltail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm11 ltail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * L=0.5 for offset, divided by the preamplifier gain
-xm10 da pa ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm12 da pa ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * L=0.5 for offset, divided by the preamplifier gain
-xm11 db pb ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm13 db pb ltail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * short for regeneration speed
-xm12 xa xb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm14 xa xb da vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * short for regeneration speed
-xm13 xb xa db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm15 xb xa db vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * short for regeneration speed
-xm14 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm16 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * short for regeneration speed
-xm15 xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm17 xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * RESET
 * Precharge the input drains too, so no decision is carried into the next strobe.
 * minimum width, reset has all of clk low
-xm16 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm18 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum width, reset has all of clk low
-xm17 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm19 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum width, reset has all of clk low
-xm18 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm20 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum width, reset has all of clk low
-xm19 db clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm21 db clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* OUTPUT BUFFERS
-* The latch outputs see only these equal inverters, whose outputs are low in
-* every reset. Driving the SR latch directly loaded xa and xb by the held
-* state and gave hysteresis.
-* minimum size, light load
-xm20 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size, light load
-xm21 ya xa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum size, light load
-xm22 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* minimum size, light load
-xm23 yb xb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* CAPTURE WINDOW
+* The decision is passed to a storage node only for the first few ns of each strobe
+* and then held as charge. A static SR latch was flipped in long converter runs by the
+* simulator itself, at time steps of a few ns with both of its inputs idle, while a
+* node held by its capacitance alone has no second state to fall into.
+* slow fall, sets the window length
+xm22 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* fast rise, so the window is ready again soon after the strobe
+xm23 clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate load of the window delay
+xm24 late clkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate load of the window delay
+xm25 late clkn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum inverter
+xm26 clkf clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter
+xm27 clkf clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* window NOR, two in series
+xm28 open1 late vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* window NOR, two in series
+xm29 open clkf open1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* minimum size
+xm30 open late vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum size
+xm31 open clkf vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter
+xm32 openb open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum inverter
+xm33 openb open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* SR LATCH
-* NOR pair, ya sets q and yb resets it
-* two in series, twice the inverter pull-up
-xm24 pq yb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two in series, twice the inverter pull-up
-xm25 q qb pq vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* OUTPUT INVERTERS
+* xa and xb see equal inverters, whose outputs are low in every reset.
 * minimum size, light load
-xm26 q yb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm34 ya xa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum size, light load
-xm27 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* two in series, twice the inverter pull-up
-xm28 pqb ya vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* two in series, twice the inverter pull-up
-xm29 qb q pqb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* minimum size, light load
-xm30 qb ya vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* minimum size, light load
-xm31 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm35 ya xa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum size, matches the xa load
+xm36 yb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* minimum size, matches the xa load
+xm37 yb xb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* HOLD
+* standard Vt for low leakage over a 2 us hold
+xm38 ya open hold vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* standard Vt for low leakage over a 2 us hold
+xm39 ya openb hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long gates store about 30 fF, so the turn-off charge moves hold by little
+xm40 qb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long gates store about 30 fF, so the turn-off charge moves hold by little
+xm41 qb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drives the DAC gates and the bridge
+xm42 q qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives the DAC gates and the bridge
+xm43 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends
