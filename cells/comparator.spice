@@ -1,13 +1,10 @@
 .subckt comparator inp inn thp thn clk q qb vdd vss
 
 * PREAMPLIFIER
-* Each of the four input devices carries its own poly resistor to one shared tail.
-* With the resistors well above 1/gm the side currents differ by
-* ((inp - inn) - (thp - thn))/R whatever the bus and ladder common modes. Plain
-* parallel devices on one tail balance their exponential currents instead, so the
-* outer trip points moved by twice any offset between the bus and ladder common modes.
-* Side a carries inn and thp, side b carries inp and thn, so pa rises when
-* (inp - inn) exceeds (thp - thn).
+* Each input device has its own poly resistor to the shared tail, so the side currents
+* differ by ((inp - inn) - (thp - thn))/R whatever the bus and ladder common modes.
+* Plain devices on one tail weigh exponential currents, and the outer trip points then
+* moved by twice the common-mode offset. pa rises when (inp - inn) exceeds (thp - thn).
 
 * tail reference near 1 uA
 xm1 nref vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -11,8 +11,8 @@ xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 pd
 xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 $ matched to xm3
 
 * CASCODES
-xm5 outp gatep foldp vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide for low Vdsat at 1.3 V out, L=0.5 as the booster supplies the gain
-xm6 outn gaten foldn vdd sky130_fd_pr__pfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matched to xm5
+xm5 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide for low Vdsat at 1.3 V out, standard Vt for gm*ro
+xm6 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matched to xm5
 xm7 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ wide for low Vdsat at 0.5 V out, L=2 for gm*ro
 xm8 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ matched to xm7
 
@@ -20,32 +20,5 @@ xm8 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 p
 * vcmfb sits at vbref when the output common mode is at vcm.
 xm9 sinkp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ 6 fingers of the vbref replica, L=2 for ro
 xm10 sinkn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ matched to xm9
-
-* FOLD REFERENCE
-* foldr copies the folding source replica of the bias cell, so the boosted folding nodes
-* sit at the Vds that the vbp diode was set up with.
-xr1 foldr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
-xr2 vss vbpc foldr vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2 in bias
-xr3 vdd foldr shiftr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, matched to xbp1
-xr4 shiftr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
-
-* PMOS CASCODE BOOSTERS
-* At 1.62 V and 1.3 V out the folding source and cascode share about 0.32 V, too little
-* for plain cascodes, so each booster holds its folding node at foldr. Source followers
-* shift both inputs down by one Vgs to give the NMOS pair headroom.
-xbp1 vdd foldp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps the pair tail saturated
-xbp2 shiftp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
-xbp3 loadp shiftr tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=2 for booster gain
-xbp4 gatep shiftp tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbp5 tailp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two vbn fingers
-xbp6 loadp loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=2 for booster gain
-xbp7 gatep loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
-xbn1 vdd foldn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp1
-xbn2 shiftn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp2
-xbn3 loadn shiftr tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbn4 gaten shiftn tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbn5 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xbp5
-xbn6 loadn loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
-xbn7 gaten loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
 
 .ends

@@ -76,8 +76,11 @@ First review
      - The four-input comparator weighs the signal and threshold pairs at different common modes,
        so an input common mode of 0.85 or 0.95 V moves the ±2Vref/3 thresholds by 80 to 100 mV.
      - medium
-     - Input common-mode window of 0.90 ± 0.02 V and a threshold error budget of 100 mV.
-     - Pending (``comp_cm_window`` in signoff/pending).
+     - Input common-mode window of 0.90 ± 0.02 V and a threshold error budget of 100 mV. The
+       first comparator moved its outer trip points by twice the common-mode offset, so each input
+       device now has its own degeneration resistor to the shared tail.
+     - Project rows ``comp_cm_window`` (the +2Vref/3 offset at 0.88 and 0.92 V, within ±50 mV)
+       and ``convert_cm_window`` (``convert_video`` at those common modes), both at ss_cold.
    * - R9
      - Inputs spread evenly over ±0.8 V clamp at full scale, so an ideal converter reads 0.43 LSB
        and one with a 3 LSB offset fails the 2 LSB row.
