@@ -132,7 +132,7 @@ Second review
      - high
      - ``startup`` fails unless every later code is within 4 LSB of the input's ideal code, and it
        runs in both modes.
-     - ``startup`` at every corner.
+     - ``startup`` (video) and the project row ``startup_stills`` at every corner.
    * - S4
      - clkgen had no speed input, so one pz length cannot serve both modes, and neither cmfb nor
        clkgen received rst_n for the preset.

@@ -24,35 +24,34 @@ sequencer's overlap-and-add recovers. A speed pin selects 250 kS/s video (4 MHz 
 ## Results
 
 Every figure below is from the schematic (leaf cells with junction areas and the estimated wire
-loads of `levels/`). The converter, start-up and MDAC figures come from `.ci/run` of commit
-bb0dca6 in a clean clone on 2026-12-20; the loop and comparator figures come from
-`signoff sim signoff/rajcyclicradix.toml ota_loop` (every corner) and `... comp_offset --corner tt`
-on the same tree. MDAC corners that had not finished when this table was written are left
-blank. No figure comes from the model or from an extracted layout yet, because neither exists.
-Limits are the specification's.
+loads of `levels/`), taken from the `.ci/run` of commit aeb3194 in a clean clone on 2026-12-20.
+No figure comes from the model or from an extracted layout yet, because neither exists. Limits
+are the specification's, except the project rows marked as such.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.86 | 0.00 | 0.00 | 385.7 (missed) |
-| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 215.9 (missed) | | | |
-| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.43 | 0.00 | 0.00 | 0.43 |
-| Largest residue, 250 kS/s (V) | 0.8 | 1.39 (missed) | 0.45 | 0.45 | 1.92 (missed) |
-| Largest residue, 62.5 kS/s (V) | 0.8 | 0.44 | 0.45 | 0.36 | 1.90 (missed) |
-| Power, 250 kS/s (mW) | 1.0 at tt | 0.197 | | | |
-| Power, 62.5 kS/s (mW) | 0.35 at tt | 0.074 | | | |
-| First conversion after start-up (LSB) | 1 | 0 | 0 | 0 | 0 |
-| MDAC gain, video, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9986, 2.9931 | | 2.9819, 2.9840 (missed) | 2.9989, 2.9955 |
+| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.71 | 0.86 | 1.00 | 1.86 |
+| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 0.71 | | | |
+| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.71 | 0.00 | 1.00 | 0.71 |
+| Largest residue, 250 kS/s (V) | 0.8 | 0.39 | 0.395 | 0.39 | 0.39 |
+| Largest residue, 62.5 kS/s (V) | 0.8 | 0.38 | 0.39 | 0.37 | 0.39 |
+| Power, 250 kS/s (mW) | 1.0 at tt | 0.357 | | | |
+| Power, 62.5 kS/s (mW) | 0.35 at tt | 0.231 | | | |
+| First conversion after start-up, 250 kS/s (LSB) | 1 | 0 | 0 | 0 | 0 |
+| First conversion after start-up, 62.5 kS/s (LSB), project row | 1 | 0 | 0 | 0 | 0 |
+| MDAC gain, 250 kS/s, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9987, 2.9965 | 2.9977, 2.9982 | 2.9817, 2.9845 (missed) | 2.9992, 2.9978 |
+| MDAC gain, 62.5 kS/s | 2.991 to 3.009 | no value (time-out) | no value (time-out) | no value (time-out) | no value (time-out) |
 | Phase margin, differential loop (deg) | 60 | 85.9 / 81.9 | 101.2 / 86.7 | 92.5 / 84.5 | 82.7 / 81.1 |
 | Phase margin, common-mode loop (deg) | 50 | 66.7 / 63.4 | 67.4 / 63.3 | 66.7 / 63.6 | 66.9 / 63.7 |
-| OTA DC gain in amplify (dB) | none (budget 80 at tt, 76) | 81.8 / 83.4 | 81.3 / 83.0 | 78.6 / 80.7 | 81.3 / 83.2 |
-| Comparator offset sigma, 30 samples (mV) | 12 at tt | 12.43 (missed) | | | |
+| OTA DC gain in amplify (dB) | none (budget 80 at tt, 76) | 81.8 / 83.3 | 81.3 / 83.0 | 78.6 / 80.7 | 81.3 / 83.2 |
+| Comparator offset sigma, 30 samples (mV) | 12 at tt | 6.69 | | | |
+| +2Vref/3 offset at an input common mode of 0.88 / 0.92 V (mV), project row | ±50 at ss_cold | | +3.3 / -10.2 | | |
+| DC error at an input common mode of 0.88 / 0.92 V (LSB), project row | 4 at ss_cold | | 0.71 / 112.5 (missed) | | |
+| DC error at -40 C and 1.62 V, 250 kS/s (LSB), stretch row | 4 | 0.71 | | | |
 
 Loop figures are given as video / stills. The OTA gain is the small-signal gain at the amplify
-bias point, with a residue of -0.1 V; at ±0.4 V per side it is lower (`ota_gain_swing` in
-`signoff/pending`).
-
-The misses share one cause, listed in `signoff/pending`: a comparator sometimes decides a residue
-180 to 250 mV from its threshold the wrong way, beyond the 133 mV that the redundancy absorbs.
+bias point, with a residue of -0.1 V. At ±0.4 V per side it is lower (`ota_gain_swing` in
+`signoff/pending`), the likely cause of the MDAC gain miss at ss_hot.
 
 ## Commands
 
@@ -85,20 +84,18 @@ specification not built yet, is listed with its reason in `signoff/pending`.
 ## Run times
 
 Each bench run is one ngspice process on one core. The times below are wall-clock minutes of
-each run in the `.ci/run` of commit bb0dca6 on 8 cores, read from the run folders' file times.
-That run had taken 57 minutes when the MDAC runs at the slow corners were still going, so the
-whole run is far over the 30 minutes aimed at. Its total was not known when this was written,
-and the miss stands in `signoff/pending` as `ci_time`.
+each run in the `.ci/run` of commit aeb3194 on 8 cores, read from the run folders' file times.
+The whole run took 63 minutes, over the 30 minutes aimed at (`ci_time` in `signoff/pending`).
 
 | Bench | Runs | Minutes per run | Minutes in all |
 |---|---|---|---|
-| convert_video | 5 (4 corners and the cold, low-supply stretch row) | 29 to 32 at the corners | 123.9 for the corners; the stretch run was still going |
-| convert_stills | 1 | 37.6 | 37.6 |
-| convert_stills4 | 4 | 18 to 20 | 76.9 |
-| startup | 4 | 16 to 20 | 70.3 |
-| mdac | 8 | 12 to 23 in video at tt, ss_hot and ff_hot; ss_cold in video and every stills run were still going after 30 to 40, so the bench is now cut at 45 | |
-| ota_loop | 8 | 0.6 to 1.5 | 6.9 |
-| comp_offset | 30 | about 0.1 | about 3 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 9.0 to 10.4 | 69.6 |
+| convert_stills | 1 | 15.8 | 15.8 |
+| convert_stills4 | 4 | 7.0 to 8.3 | 31.6 |
+| startup | 8 (4 corners in each mode) | 4.7 to 8.3 | 51.9 |
+| mdac | 8 | 13.9 to 39.7 in video; every stills run stopped at the 45-minute cap | about 270 |
+| ota_loop | 8 | 0.7 to 1.4 | 8.2 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.3 | 6.9 |
 | logic | 1 | under 1 | under 1 |
 
 ## Files
