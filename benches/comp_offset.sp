@@ -1,7 +1,7 @@
 rajcyclicradix +2Vref/3 comparator offset on the ladder
 * A slow ramp crosses the threshold while the comparator strobes at 20 MHz; the input at
 * the first high decision, less the tap difference, is the offset of this mismatch sample.
-* Decisions before the third strobe are ignored, because the SR latch starts from an
+* Decisions before the third strobe are ignored, because the hold node starts from an
 * operating point that may hold q high.
 .param tstrobe=50n
 .param tramp=12u
