@@ -15,8 +15,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 convert: rtl
 	signoff sim $(CONFIG) convert_video --corner tt
 
+# Python packages of the measurement scripts
+build/python.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
 # measurement tests and the logic bench
-test: rtl
+test: rtl build/python.stamp
 	$(PYTHON) -m pytest -q tests
 	bash benches/logic/run.sh
 

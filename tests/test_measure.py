@@ -84,11 +84,13 @@ def test_codes_read_at_done():
 
 
 def test_residue_taken_before_the_falling_edge():
-    # the residue steps at each rising edge of pa to a value that the falling edge must see
+    # The residue steps at each rising edge of pa to the value that the falling edge must see,
+    # and jumps to an unrelated value when pa falls, as the resampling does.
     time = np.linspace(0, 2e-6, 200001)
     vdd = 1.8
     pa = pulse_train(time, [0.1e-6, 0.6e-6, 1.1e-6], 200e-9, vdd)
-    settled = np.select([time < 0.1e-6, time < 0.6e-6, time < 1.1e-6], [0.0, 0.3, -0.7], 0.5)
+    settled = np.select([time < 0.1e-6, time < 0.3e-6, time < 0.6e-6, time < 0.8e-6, time < 1.1e-6, time < 1.3e-6],
+                        [0.0, 0.3, 0.78, -0.7, -0.05, 0.5], 0.79)
     outp, outn = 0.9 + settled / 2, 0.9 - settled / 2
     peak, residues = measure.residue_peak(time, outp, outn, pa, vdd)
     assert residues == pytest.approx([0.3, -0.7, 0.5], abs=1e-6)
@@ -131,6 +133,11 @@ def test_missing_column_fails():
 def test_garbled_waveform_fails():
     with pytest.raises(measure.MeasureError):
         measure.read_table(CASES / "wrdata_garbled.txt", ["v(outp)"])
+
+
+def test_nan_in_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "wrdata_nan.txt", ["v(outp)", "v(outn)"])
 
 
 def test_truncated_waveform_fails():
@@ -212,3 +219,89 @@ def test_low_loop_gain_fails():
     frequency = np.logspace(0, 9, 400)
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(frequency, np.full(400, 0.5 + 0j))
+
+
+# BENCH SCRIPTS ON SYNTHETIC RECORDS
+
+BENCHES = pathlib.Path(__file__).resolve().parents[1] / "benches"
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9g}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_script(name, folder, *arguments):
+    import subprocess
+    done = subprocess.run([sys.executable, str(BENCHES / name), *arguments], cwd=folder, capture_output=True,
+                          text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
+    return done.returncode, done.stdout, done.stderr
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found.setdefault(name.strip(), []).append(float(value))
+    return found
+
+
+def convert_record(codes_offset):
+    """Eight conversions of 4 us: ps falls at each sampling instant, done carries the code 2 us later."""
+    vdd = 1.8
+    time = np.arange(0, 40e-6, 5e-9)
+    vin = measure.code_centre(INPUT_CODES)
+    codes = measure.ideal_code(vin) + codes_offset
+    starts = 2e-6 + 4e-6 * np.arange(8)
+    held = np.searchsorted(starts + 0.5e-6, time)
+    columns = {"time": time}
+    differential = np.where(held < 8, vin[np.minimum(held, 7)], vin[7])
+    columns["v(vinp)"] = 0.9 + differential / 2
+    columns["v(vinn)"] = 0.9 - differential / 2
+    pa = pulse_train(time, starts + 1e-6, 0.2e-6, vdd)
+    # 0.3 V through every amplify phase and 10 ns past it, -0.6 V elsewhere
+    residue = np.where(pulse_train(time, starts + 1e-6, 0.21e-6, vdd) > 0, 0.3, -0.6)
+    columns["v(xdut.xana.outp)"] = 0.9 + residue / 2
+    columns["v(xdut.xana.outn)"] = 0.9 - residue / 2
+    columns["v(xdut.xana.pa)"] = pa
+    columns["v(xdut.xana.ps)"] = vdd - pulse_train(time, starts, 0.5e-6, vdd)
+    done = pulse_train(time, starts + 2e-6, 0.25e-6, vdd)
+    shown = np.zeros_like(time, dtype=int)
+    for start, code in zip(starts, codes):
+        shown[time >= start + 1.9e-6] = code
+    for bit in range(10):
+        columns[f"v(code{bit})"] = vdd * ((shown >> bit) & 1)
+    columns["v(done)"] = done
+    columns["v(vdd)"] = np.full_like(time, vdd)
+    columns["i(vsense_vdd)"] = np.full_like(time, 100e-6)
+    columns["v(refp)"] = np.full_like(time, 1.3)
+    columns["i(vsense_refp)"] = np.full_like(time, 20e-6)
+    columns["v(refn)"] = np.full_like(time, 0.5)
+    columns["i(vsense_refn)"] = np.full_like(time, -20e-6)
+    columns["v(ibias)"] = np.full_like(time, 0.6)
+    columns["i(vsense_ibias)"] = np.full_like(time, 10e-6)
+    return columns
+
+
+def test_convert_script_on_a_synthetic_record(tmp_path):
+    offset = np.zeros(8, dtype=int)
+    offset[3] = 3
+    write_wrdata(tmp_path / "convert.txt", convert_record(offset))
+    status, out, err = run_script("convert.py", tmp_path, "--inputs", "8")
+    assert status == 0, err
+    found = figures(out)
+    # a 3 LSB step on one inner input, no end-point change, reads 3 LSB
+    assert found["dc_error_lsb"] == [pytest.approx(3.0)]
+    assert found["residue_peak_v"] == [pytest.approx(0.3, abs=1e-3)]
+    expected_mw = 1e3 * (1.8 * 100e-6 + 1.3 * 20e-6 - 0.5 * 20e-6 + 0.6 * 10e-6)
+    assert found["power_mw"] == [pytest.approx(expected_mw, rel=1e-3)]
+    assert "code " in out
+
+
+def test_convert_script_fails_on_a_missing_record(tmp_path):
+    status, out, _ = run_script("convert.py", tmp_path, "--inputs", "8")
+    assert status != 0
+    assert "dc_error_lsb" not in out
