@@ -1,14 +1,14 @@
 rajcyclicradix MDAC residue gain and DAC levels
-* Digits are forced so that residues reach 0.75 V. Each mini-conversion is a sample
-* step and two cycles: cycle 1 gives the gain and the six DAC levels, cycle 2 the gain
-* after a Cf reset that follows a resample phase.
+* Digits are forced. Each mini-conversion is a sample step and two cycles: cycle 1 gives
+* the gain and the six DAC levels, cycle 2 the gain after a Cf reset that follows a
+* resample phase.
 .param video=1
 .param tclk={video > 0.5 ? 250n : 1u}
 .param tedge=1n
 .param tlogic=1.5n
 .param t0={4*tclk + tclk/2 + tlogic}
 .param tconv={6*tclk}
-.param tstop={t0 + 12*tconv + tclk}
+.param tstop={t0 + 14*tconv}
 .param vcmin=0.9
 .param rsource=500
 
@@ -43,53 +43,82 @@ ramp amp_src amp 100
 rres res_src res 100
 
 * INPUTS AND FORCED DIGITS
-vdiff vd 0 pwl(0 -0.41667
-+ {t0 + 0*tconv + 2.5*tclk} -0.41667 {t0 + 0*tconv + 2.5*tclk + 20n} -0.78
-+ {t0 + 1*tconv + 2.5*tclk} -0.78 {t0 + 1*tconv + 2.5*tclk + 20n} -0.15
-+ {t0 + 2*tconv + 2.5*tclk} -0.15 {t0 + 2*tconv + 2.5*tclk + 20n} -0.65
-+ {t0 + 3*tconv + 2.5*tclk} -0.65 {t0 + 3*tconv + 2.5*tclk + 20n} 0.11667
-+ {t0 + 4*tconv + 2.5*tclk} 0.11667 {t0 + 4*tconv + 2.5*tclk + 20n} -0.38333
-+ {t0 + 5*tconv + 2.5*tclk} -0.38333 {t0 + 5*tconv + 2.5*tclk + 20n} 0.38333
-+ {t0 + 6*tconv + 2.5*tclk} 0.38333 {t0 + 6*tconv + 2.5*tclk + 20n} -0.11667
-+ {t0 + 7*tconv + 2.5*tclk} -0.11667 {t0 + 7*tconv + 2.5*tclk + 20n} 0.65
-+ {t0 + 8*tconv + 2.5*tclk} 0.65 {t0 + 8*tconv + 2.5*tclk + 20n} 0.15
-+ {t0 + 9*tconv + 2.5*tclk} 0.15 {t0 + 9*tconv + 2.5*tclk + 20n} 0.78
-+ {t0 + 10*tconv + 2.5*tclk} 0.78 {t0 + 10*tconv + 2.5*tclk + 20n} 0.41667)
+* Twelve inputs give residues of +-0.25 or +-0.35 V in cycle 1 and cycle 2, two per digit, for the
+* gain and the DAC levels; the last two reach +-0.75 V and show compression apart from the gain.
+.param vin0=-0.55 vin1=-0.75 vin2=-0.316667 vin3=-0.516667 vin4=-0.016667 vin5=-0.216667 vin6=0.216667 vin7=0.016667 vin8=0.516667 vin9=0.316667 vin10=0.75 vin11=0.55 vin12=-0.416667 vin13=0.416667
+.param first0=-5 first1=-5 first2=-3 first3=-3 first4=-1 first5=-1 first6=1 first7=1 first8=3 first9=3 first10=5 first11=5 first12=-5 first13=5
+.param second0=3 second1=-1 second2=1 second3=-3 second4=3 second5=-1 second6=1 second7=-3 second8=3 second9=-1 second10=1 second11=-3 second12=5 second13=-5
 
-vdigit digit 0 pwl(0 -5
-+ {t0 + 0*tconv + 4*tclk} -5 {t0 + 0*tconv + 4*tclk + 1n} 5
-+ {t0 + 1*tconv + 2*tclk} 5 {t0 + 1*tconv + 2*tclk + 1n} -5
-+ {t0 + 1*tconv + 4*tclk} -5 {t0 + 1*tconv + 4*tclk + 1n} -3
-+ {t0 + 2*tconv + 2*tclk} -3 {t0 + 2*tconv + 2*tclk + 1n} -3
-+ {t0 + 2*tconv + 4*tclk} -3 {t0 + 2*tconv + 4*tclk + 1n} 5
-+ {t0 + 3*tconv + 2*tclk} 5 {t0 + 3*tconv + 2*tclk + 1n} -3
-+ {t0 + 3*tconv + 4*tclk} -3 {t0 + 3*tconv + 4*tclk + 1n} -5
-+ {t0 + 4*tconv + 2*tclk} -5 {t0 + 4*tconv + 2*tclk + 1n} -1
-+ {t0 + 4*tconv + 4*tclk} -1 {t0 + 4*tconv + 4*tclk + 1n} 5
-+ {t0 + 5*tconv + 2*tclk} 5 {t0 + 5*tconv + 2*tclk + 1n} -1
-+ {t0 + 5*tconv + 4*tclk} -1 {t0 + 5*tconv + 4*tclk + 1n} -5
-+ {t0 + 6*tconv + 2*tclk} -5 {t0 + 6*tconv + 2*tclk + 1n} 1
-+ {t0 + 6*tconv + 4*tclk} 1 {t0 + 6*tconv + 4*tclk + 1n} 5
-+ {t0 + 7*tconv + 2*tclk} 5 {t0 + 7*tconv + 2*tclk + 1n} 1
-+ {t0 + 7*tconv + 4*tclk} 1 {t0 + 7*tconv + 4*tclk + 1n} -5
-+ {t0 + 8*tconv + 2*tclk} -5 {t0 + 8*tconv + 2*tclk + 1n} 3
-+ {t0 + 8*tconv + 4*tclk} 3 {t0 + 8*tconv + 4*tclk + 1n} 5
-+ {t0 + 9*tconv + 2*tclk} 5 {t0 + 9*tconv + 2*tclk + 1n} 3
-+ {t0 + 9*tconv + 4*tclk} 3 {t0 + 9*tconv + 4*tclk + 1n} -5
-+ {t0 + 10*tconv + 2*tclk} -5 {t0 + 10*tconv + 2*tclk + 1n} 5
-+ {t0 + 10*tconv + 4*tclk} 5 {t0 + 10*tconv + 4*tclk + 1n} 3
-+ {t0 + 11*tconv + 2*tclk} 3 {t0 + 11*tconv + 2*tclk + 1n} 5
-+ {t0 + 11*tconv + 4*tclk} 5 {t0 + 11*tconv + 4*tclk + 1n} -5)
-bvinp vinp_src 0 v={vcmin + v(vd)/2}
-bvinn vinn_src 0 v={vcmin - v(vd)/2}
+* Sources are PWL, not behavioural: two groups of B-sources on PWL nodes cost 25 Newton
+* iterations a time point against 5 without them.
+vvinp vinp_src 0 pwl(0 {vcmin + vin0/2}
++ {t0 + 0*tconv + 2.5*tclk} {vcmin + vin0/2} {t0 + 0*tconv + 2.5*tclk + 20n} {vcmin + vin1/2}
++ {t0 + 1*tconv + 2.5*tclk} {vcmin + vin1/2} {t0 + 1*tconv + 2.5*tclk + 20n} {vcmin + vin2/2}
++ {t0 + 2*tconv + 2.5*tclk} {vcmin + vin2/2} {t0 + 2*tconv + 2.5*tclk + 20n} {vcmin + vin3/2}
++ {t0 + 3*tconv + 2.5*tclk} {vcmin + vin3/2} {t0 + 3*tconv + 2.5*tclk + 20n} {vcmin + vin4/2}
++ {t0 + 4*tconv + 2.5*tclk} {vcmin + vin4/2} {t0 + 4*tconv + 2.5*tclk + 20n} {vcmin + vin5/2}
++ {t0 + 5*tconv + 2.5*tclk} {vcmin + vin5/2} {t0 + 5*tconv + 2.5*tclk + 20n} {vcmin + vin6/2}
++ {t0 + 6*tconv + 2.5*tclk} {vcmin + vin6/2} {t0 + 6*tconv + 2.5*tclk + 20n} {vcmin + vin7/2}
++ {t0 + 7*tconv + 2.5*tclk} {vcmin + vin7/2} {t0 + 7*tconv + 2.5*tclk + 20n} {vcmin + vin8/2}
++ {t0 + 8*tconv + 2.5*tclk} {vcmin + vin8/2} {t0 + 8*tconv + 2.5*tclk + 20n} {vcmin + vin9/2}
++ {t0 + 9*tconv + 2.5*tclk} {vcmin + vin9/2} {t0 + 9*tconv + 2.5*tclk + 20n} {vcmin + vin10/2}
++ {t0 + 10*tconv + 2.5*tclk} {vcmin + vin10/2} {t0 + 10*tconv + 2.5*tclk + 20n} {vcmin + vin11/2}
++ {t0 + 11*tconv + 2.5*tclk} {vcmin + vin11/2} {t0 + 11*tconv + 2.5*tclk + 20n} {vcmin + vin12/2}
++ {t0 + 12*tconv + 2.5*tclk} {vcmin + vin12/2} {t0 + 12*tconv + 2.5*tclk + 20n} {vcmin + vin13/2})
+vvinn vinn_src 0 pwl(0 {vcmin - vin0/2}
++ {t0 + 0*tconv + 2.5*tclk} {vcmin - vin0/2} {t0 + 0*tconv + 2.5*tclk + 20n} {vcmin - vin1/2}
++ {t0 + 1*tconv + 2.5*tclk} {vcmin - vin1/2} {t0 + 1*tconv + 2.5*tclk + 20n} {vcmin - vin2/2}
++ {t0 + 2*tconv + 2.5*tclk} {vcmin - vin2/2} {t0 + 2*tconv + 2.5*tclk + 20n} {vcmin - vin3/2}
++ {t0 + 3*tconv + 2.5*tclk} {vcmin - vin3/2} {t0 + 3*tconv + 2.5*tclk + 20n} {vcmin - vin4/2}
++ {t0 + 4*tconv + 2.5*tclk} {vcmin - vin4/2} {t0 + 4*tconv + 2.5*tclk + 20n} {vcmin - vin5/2}
++ {t0 + 5*tconv + 2.5*tclk} {vcmin - vin5/2} {t0 + 5*tconv + 2.5*tclk + 20n} {vcmin - vin6/2}
++ {t0 + 6*tconv + 2.5*tclk} {vcmin - vin6/2} {t0 + 6*tconv + 2.5*tclk + 20n} {vcmin - vin7/2}
++ {t0 + 7*tconv + 2.5*tclk} {vcmin - vin7/2} {t0 + 7*tconv + 2.5*tclk + 20n} {vcmin - vin8/2}
++ {t0 + 8*tconv + 2.5*tclk} {vcmin - vin8/2} {t0 + 8*tconv + 2.5*tclk + 20n} {vcmin - vin9/2}
++ {t0 + 9*tconv + 2.5*tclk} {vcmin - vin9/2} {t0 + 9*tconv + 2.5*tclk + 20n} {vcmin - vin10/2}
++ {t0 + 10*tconv + 2.5*tclk} {vcmin - vin10/2} {t0 + 10*tconv + 2.5*tclk + 20n} {vcmin - vin11/2}
++ {t0 + 11*tconv + 2.5*tclk} {vcmin - vin11/2} {t0 + 11*tconv + 2.5*tclk + 20n} {vcmin - vin12/2}
++ {t0 + 12*tconv + 2.5*tclk} {vcmin - vin12/2} {t0 + 12*tconv + 2.5*tclk + 20n} {vcmin - vin13/2})
 rvinp vinp_src vinp {rsource}
 rvinn vinn_src vinn {rsource}
-* thermometer lines from the digit, n = (c + 5)/2 comparators high
-bt1 t1_src 0 v={v(digit) > -4 ? vdd : 0}
-bt2 t2_src 0 v={v(digit) > -2 ? vdd : 0}
-bt3 t3_src 0 v={v(digit) > 0 ? vdd : 0}
-bt4 t4_src 0 v={v(digit) > 2 ? vdd : 0}
-bt5 t5_src 0 v={v(digit) > 4 ? vdd : 0}
+
+* thermometer line i is high when the forced digit exceeds its threshold, n = (c + 5)/2 lines high
+.subckt mdac_thermometer out threshold=0
+vline out 0 pwl(0 0
++ {t0 + 0*tconv + 2*tclk} {0} {t0 + 0*tconv + 2*tclk + 1n} {vdd*(first0 > threshold)}
++ {t0 + 0*tconv + 4*tclk} {vdd*(first0 > threshold)} {t0 + 0*tconv + 4*tclk + 1n} {vdd*(second0 > threshold)}
++ {t0 + 1*tconv + 2*tclk} {vdd*(second0 > threshold)} {t0 + 1*tconv + 2*tclk + 1n} {vdd*(first1 > threshold)}
++ {t0 + 1*tconv + 4*tclk} {vdd*(first1 > threshold)} {t0 + 1*tconv + 4*tclk + 1n} {vdd*(second1 > threshold)}
++ {t0 + 2*tconv + 2*tclk} {vdd*(second1 > threshold)} {t0 + 2*tconv + 2*tclk + 1n} {vdd*(first2 > threshold)}
++ {t0 + 2*tconv + 4*tclk} {vdd*(first2 > threshold)} {t0 + 2*tconv + 4*tclk + 1n} {vdd*(second2 > threshold)}
++ {t0 + 3*tconv + 2*tclk} {vdd*(second2 > threshold)} {t0 + 3*tconv + 2*tclk + 1n} {vdd*(first3 > threshold)}
++ {t0 + 3*tconv + 4*tclk} {vdd*(first3 > threshold)} {t0 + 3*tconv + 4*tclk + 1n} {vdd*(second3 > threshold)}
++ {t0 + 4*tconv + 2*tclk} {vdd*(second3 > threshold)} {t0 + 4*tconv + 2*tclk + 1n} {vdd*(first4 > threshold)}
++ {t0 + 4*tconv + 4*tclk} {vdd*(first4 > threshold)} {t0 + 4*tconv + 4*tclk + 1n} {vdd*(second4 > threshold)}
++ {t0 + 5*tconv + 2*tclk} {vdd*(second4 > threshold)} {t0 + 5*tconv + 2*tclk + 1n} {vdd*(first5 > threshold)}
++ {t0 + 5*tconv + 4*tclk} {vdd*(first5 > threshold)} {t0 + 5*tconv + 4*tclk + 1n} {vdd*(second5 > threshold)}
++ {t0 + 6*tconv + 2*tclk} {vdd*(second5 > threshold)} {t0 + 6*tconv + 2*tclk + 1n} {vdd*(first6 > threshold)}
++ {t0 + 6*tconv + 4*tclk} {vdd*(first6 > threshold)} {t0 + 6*tconv + 4*tclk + 1n} {vdd*(second6 > threshold)}
++ {t0 + 7*tconv + 2*tclk} {vdd*(second6 > threshold)} {t0 + 7*tconv + 2*tclk + 1n} {vdd*(first7 > threshold)}
++ {t0 + 7*tconv + 4*tclk} {vdd*(first7 > threshold)} {t0 + 7*tconv + 4*tclk + 1n} {vdd*(second7 > threshold)}
++ {t0 + 8*tconv + 2*tclk} {vdd*(second7 > threshold)} {t0 + 8*tconv + 2*tclk + 1n} {vdd*(first8 > threshold)}
++ {t0 + 8*tconv + 4*tclk} {vdd*(first8 > threshold)} {t0 + 8*tconv + 4*tclk + 1n} {vdd*(second8 > threshold)}
++ {t0 + 9*tconv + 2*tclk} {vdd*(second8 > threshold)} {t0 + 9*tconv + 2*tclk + 1n} {vdd*(first9 > threshold)}
++ {t0 + 9*tconv + 4*tclk} {vdd*(first9 > threshold)} {t0 + 9*tconv + 4*tclk + 1n} {vdd*(second9 > threshold)}
++ {t0 + 10*tconv + 2*tclk} {vdd*(second9 > threshold)} {t0 + 10*tconv + 2*tclk + 1n} {vdd*(first10 > threshold)}
++ {t0 + 10*tconv + 4*tclk} {vdd*(first10 > threshold)} {t0 + 10*tconv + 4*tclk + 1n} {vdd*(second10 > threshold)}
++ {t0 + 11*tconv + 2*tclk} {vdd*(second10 > threshold)} {t0 + 11*tconv + 2*tclk + 1n} {vdd*(first11 > threshold)}
++ {t0 + 11*tconv + 4*tclk} {vdd*(first11 > threshold)} {t0 + 11*tconv + 4*tclk + 1n} {vdd*(second11 > threshold)}
++ {t0 + 12*tconv + 2*tclk} {vdd*(second11 > threshold)} {t0 + 12*tconv + 2*tclk + 1n} {vdd*(first12 > threshold)}
++ {t0 + 12*tconv + 4*tclk} {vdd*(first12 > threshold)} {t0 + 12*tconv + 4*tclk + 1n} {vdd*(second12 > threshold)}
++ {t0 + 13*tconv + 2*tclk} {vdd*(second12 > threshold)} {t0 + 13*tconv + 2*tclk + 1n} {vdd*(first13 > threshold)}
++ {t0 + 13*tconv + 4*tclk} {vdd*(first13 > threshold)} {t0 + 13*tconv + 4*tclk + 1n} {vdd*(second13 > threshold)})
+.ends
+xt1 t1_src mdac_thermometer threshold=-4
+xt2 t2_src mdac_thermometer threshold=-2
+xt3 t3_src mdac_thermometer threshold=0
+xt4 t4_src mdac_thermometer threshold=2
+xt5 t5_src mdac_thermometer threshold=4
 rt1 t1_src t1 1k
 rt2 t2_src t2 1k
 rt3 t3_src t3 1k
@@ -104,13 +133,13 @@ xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa p
 + p1 p1b p2 p2b pst pstb vbn vbnc vbp vbpc vbref vdd 0 mdac_core
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc
 
-.save v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(digit) v(vdd)
-.tran 1n {tstop} 0 5n
+.save v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
+.tran 1n {tstop} 0 {video > 0.5 ? 5n : 20n}
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata mdac.txt v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(digit) v(vdd)
+wrdata mdac.txt v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 .endc
 .end

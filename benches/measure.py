@@ -144,6 +144,52 @@ def residue_fit(x, residue, digits):
     return float(solution[0]), {digit: float(level) for digit, level in zip(found, solution[1:])}
 
 
+# SWITCH SETTLING
+
+def rise_time_constant(time, wave, start, stop):
+    """Time from start until wave has made 63.2 % of its change over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
+    moment, value = time[inside], wave[inside] - wave[inside][0]
+    final = value[-1]
+    if final == 0:
+        raise CircuitFailure(f"no change between {start:g} and {stop:g} s")
+    share = value / final
+    reached = np.nonzero(share >= 1 - math.exp(-1))[0][0]
+    if reached == 0:
+        return 0.0
+    before = reached - 1
+    fraction = (1 - math.exp(-1) - share[before]) / (share[reached] - share[before])
+    return float(moment[before] + fraction * (moment[reached] - moment[before]) - start)
+
+
+def charge_time_constant(time, current, start, stop):
+    """Time constant of the charge drawn through a switch into capacitors after a step at start."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
+    moment, amps = time[inside], current[inside]
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(moment) * (amps[1:] + amps[:-1]) / 2)])
+    return rise_time_constant(moment, charge, start, stop)
+
+
+def resistor_capacitor_product(time, current, start, stop):
+    """R C of a switch between two driven nodes with a capacitor across it, after a step at start.
+
+    The settled current gives the switch conductance and the charge spike above it the capacitance.
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
+    moment, amps = time[inside], current[inside]
+    settled = float(np.mean(amps[moment >= stop - (stop - start) / 10]))
+    if settled == 0:
+        raise CircuitFailure("no current through the switch")
+    spike = float(np.trapezoid(amps - settled, moment))
+    return spike / settled
+
+
 # LOOP GAIN
 
 def loop_gain(vx_voltage, vy_voltage, probe_current):

@@ -305,3 +305,36 @@ def test_convert_script_fails_on_a_missing_record(tmp_path):
     status, out, _ = run_script("convert.py", tmp_path, "--inputs", "8")
     assert status != 0
     assert "dc_error_lsb" not in out
+
+
+# SWITCH SETTLING
+
+def test_time_constant_of_a_known_rc():
+    time = np.linspace(0, 100e-9, 20001)
+    step = 20e-9
+    tau = 3e-9
+    charge_current = np.where(time >= step, np.exp(-(time - step) / tau), 0.0) * 1e-3
+    assert measure.charge_time_constant(time, charge_current, step, 99e-9) == pytest.approx(tau, rel=0.01)
+    assert measure.charge_time_constant(time, -charge_current, step, 99e-9) == pytest.approx(tau, rel=0.01)
+    slower = np.where(time >= step, np.exp(-(time - step) / (2 * tau)), 0.0)
+    assert measure.charge_time_constant(time, slower, step, 99e-9) == pytest.approx(2 * tau, rel=0.01)
+    voltage = 0.9 + 0.01 * np.where(time >= step, 1 - np.exp(-(time - step) / tau), 0.0)
+    assert measure.rise_time_constant(time, voltage, step, 99e-9) == pytest.approx(tau, rel=0.01)
+
+
+def test_switch_across_a_capacitor():
+    # 10 mV across 5 kOhm in parallel with 200 fF, driven by ideal sources: R C = 1 ns
+    time = np.linspace(0, 100e-9, 100001)
+    step = 20e-9
+    current = np.where(time >= step, 10e-3 / 5e3, 0.0)
+    spike = (time >= step) & (time < step + 200e-12)
+    current = current + np.where(spike, 10e-3 * 200e-15 / 200e-12, 0.0)
+    assert measure.resistor_capacitor_product(time, current, step, 99e-9) == pytest.approx(1e-9, rel=0.02)
+
+
+def test_no_step_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.charge_time_constant(time, np.zeros_like(time), 20e-9, 99e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.rise_time_constant(time, np.zeros_like(time), 20e-9, 20.5e-9)
