@@ -338,3 +338,68 @@ def test_no_step_fails():
         measure.charge_time_constant(time, np.zeros_like(time), 20e-9, 99e-9)
     with pytest.raises(measure.MeasureError):
         measure.rise_time_constant(time, np.zeros_like(time), 20e-9, 20.5e-9)
+
+
+def mdac_record(first_gain, later_gain, compression):
+    """Fourteen mini-conversions as the mdac deck forces them: the residue of each cycle follows
+    r = gain x - level[c], and residues beyond 0.4 V lose the given amount."""
+    vdd, period = 1.8, 250e-9
+    inputs = [-0.55, -0.75, -0.316667, -0.516667, -0.016667, -0.216667, 0.216667, 0.016667, 0.516667, 0.316667,
+              0.75, 0.55, -0.416667, 0.416667]
+    first_digits = [-5, -5, -3, -3, -1, -1, 1, 1, 3, 3, 5, 5, -5, 5]
+    second_digits = [3, -1, 1, -3, 3, -1, 1, -3, 3, -1, 1, -3, 5, -5]
+    levels = {digit: 0.4 * digit * 0.999 for digit in (-5, -3, -1, 1, 3, 5)}
+    time = np.arange(0, 14 * 6 * period + 2 * period, 1e-9)
+    columns = {name: np.zeros_like(time) for name in ["v(vinp)", "v(vinn)", "v(outp)", "v(outn)", "v(pa)", "v(samp)",
+                                                       "v(res)", "v(t1)", "v(t2)", "v(t3)", "v(t4)", "v(t5)"]}
+    residue = np.zeros_like(time)
+    differential = np.zeros_like(time)
+    for index, (vin, first_digit, second_digit) in enumerate(zip(inputs, first_digits, second_digits)):
+        start = index * 6 * period
+        inside = lambda begin, end: (time >= start + begin * period) & (time < start + end * period)
+        first = first_gain * vin - levels[first_digit]
+        first -= np.sign(first) * compression * (abs(first) > 0.4)
+        second = later_gain * first - levels[second_digit]
+        differential[inside(0, 6)] = vin
+        columns["v(samp)"][inside(0, 2)] = vdd
+        columns["v(pa)"][inside(2.12, 3) | inside(4.12, 5)] = vdd
+        columns["v(res)"][inside(3, 4) | inside(5, 6)] = vdd
+        residue[inside(2.12, 4.12)] = first
+        residue[inside(4.12, 6)] = second
+        for line, threshold in enumerate((-4, -2, 0, 2, 4), 1):
+            columns[f"v(t{line})"][inside(2, 4)] = vdd * (first_digit > threshold)
+            columns[f"v(t{line})"][inside(4, 6)] = vdd * (second_digit > threshold)
+    columns["v(vinp)"], columns["v(vinn)"] = 0.9 + differential / 2, 0.9 - differential / 2
+    columns["v(outp)"], columns["v(outn)"] = 0.9 + residue / 2, 0.9 - residue / 2
+    columns["v(vdd)"] = np.full_like(time, vdd)
+    return {"time": time, **columns}
+
+
+def test_mdac_script_on_a_synthetic_record(tmp_path):
+    write_wrdata(tmp_path / "mdac.txt", mdac_record(2.9985, 2.9970, 0.5e-3))
+    status, out, err = run_script("mdac.py", tmp_path)
+    assert status == 0, err
+    found = figures(out)
+    assert found["gain"] == [pytest.approx(2.9985, abs=2e-5), pytest.approx(2.9970, abs=2e-5)]
+    assert found["dac_p5_v"] == [pytest.approx(1.998, abs=1e-4)]
+    assert found["dac_m1_v"] == [pytest.approx(-0.3996, abs=1e-4)]
+    assert found["large_fit_error_mv"] == [pytest.approx(0.5, abs=0.02)]
+    assert found["linear_fit_error_mv"][0] < 0.02
+
+
+def test_mdac_script_with_a_swapped_residue(tmp_path):
+    record = mdac_record(2.9985, 2.9970, 0.0)
+    record["v(outp)"], record["v(outn)"] = record["v(outn)"], record["v(outp)"]
+    write_wrdata(tmp_path / "mdac.txt", record)
+    status, out, _ = run_script("mdac.py", tmp_path)
+    found = figures(out)
+    # cycle 2 compares two swapped readings and stays positive; cycle 1 turns negative and fails the row
+    assert status == 0
+    assert found["gain"][0] == pytest.approx(-2.9985, abs=2e-5)
+
+
+def test_mdac_script_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "mdac.txt").write_text((CASES / "wrdata_garbled.txt").read_text())
+    status, out, _ = run_script("mdac.py", tmp_path)
+    assert status != 0
+    assert "gain" not in out
