@@ -1,7 +1,7 @@
 CONFIG := signoff/rajcyclicradix.toml
 PYTHON ?= python3
 
-.PHONY: all rtl convert test logic signoff clean
+.PHONY: all rtl convert test logic signoff crossed clean
 
 all: rtl
 
@@ -12,8 +12,11 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv rtl/sequencer_cosim.sv
 	iverilog -g2012 -o $@ rtl/sequencer_cosim.sv rtl/sequencer.sv
 
 # one conversion run at the typical corner, codes and figures printed
-convert: rtl
-	signoff sim $(CONFIG) convert_video --corner tt
+CONVERT_RUN := build/signoff/rajcyclicradix.sim.convert_video/spec/convert_video/tt_temp_27.0_vcmin_0.9_vdd_1.8
+
+convert: rtl build/python.stamp
+	signoff sim $(CONFIG) convert_video --corner tt --at vcmin=0.9 --at temp=27 --at vdd=1.8
+	cat $(CONVERT_RUN)/post.log
 
 # Python packages of the measurement scripts
 build/python.stamp: requirements.txt
@@ -31,6 +34,14 @@ logic:
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# shortest bench of each block at the crossed corners of benches/crossed.toml, outside CI
+crossed: rtl
+	mkdir -p build
+	( signoff sim benches/crossed.toml ota_loop --at video=1,0 && \
+	  signoff sim benches/crossed.toml comp_offset && \
+	  signoff sim benches/crossed.toml switches ) > build/crossed.log 2>&1; \
+	status=$$?; cat build/crossed.log; exit $$status
 
 clean:
 	rm -rf build spec
