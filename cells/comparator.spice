@@ -6,8 +6,11 @@
 * Plain devices on one tail weigh exponential currents, and the outer trip points then
 * moved by twice the common-mode offset. pa rises when (inp - inn) exceeds (thp - thn).
 
-* tail reference near 1 uA
-xm1 nref vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=12 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Tail reference from a poly resistor, so the load drops follow the poly corner and the supply.
+* A PMOS source here gave 1.2 to 4.0 uA over the corners, and at ff, 1.98 V, -40 C with slow
+* poly the second stage sat at 0.5 V and the latch never decided.
+* 400 kOhm, about 2.4 uA at tt
+xr0 vdd nref vss sky130_fd_pr__res_high_po w=0.35 l=400
 * reference diode
 xm2 nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * first stage tail, eight reference units
