@@ -1,0 +1,440 @@
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "gds")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+    "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5), "m4.label": (71, 5),
+}
+
+TRACK_PITCH = 0.5
+DROP_PITCH = 0.7
+
+
+# SCHEMATIC
+# Devices and nets are read from the leaf's own netlist, so the drawing cannot drift from it.
+
+def read_subckts(path):
+    text = open(path).read().replace("\n+", " ")
+    subckts = {}
+    for match in re.finditer(r"^\.subckt\s+(.*?)^\.ends", text, re.S | re.M | re.I):
+        lines = [line.split("$")[0].split() for line in match.group(1).splitlines()]
+        header = [word for word in lines[0]]
+        ports = [word for word in header[1:] if "=" not in word]
+        params = dict(word.split("=") for word in header[1:] if "=" in word)
+        body = [line for line in lines[1:] if line and line[0][0].lower() == "x"]
+        subckts[header[0]] = (ports, params, body)
+    return subckts
+
+
+def flatten(subckts, name, nets, values, path, devices):
+    ports, params, body = subckts[name]
+    scope = {key: float(value) for key, value in params.items()}
+    scope.update(values)
+    local = dict(zip(ports, nets))
+    for words in body:
+        pins = [word for word in words[1:] if "=" not in word]
+        model = pins.pop()
+        given = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, value = word.split("=")
+                given[key] = float(eval(value.strip("{}"), {}, scope))
+        wired = [local.get(pin, path + pin) for pin in pins]
+        if model in subckts:
+            flatten(subckts, model, wired, given, path + words[0] + ".", devices)
+        else:
+            devices.append({"name": path + words[0], "model": model, "nets": wired,
+                            "w": given.get("w"), "l": given.get("l")})
+    return devices
+
+
+def devices_of(cell):
+    subckts = read_subckts(os.path.join(ROOT, "cells", cell + ".spice"))
+    return subckts[cell][0], flatten(subckts, cell, subckts[cell][0], {}, "", [])
+
+
+# SHAPES
+
+def snap(value):
+    return int(round(value / 0.005)) * 5
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.index = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.index[layer]).insert(
+            db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.index[layer + ".label"]).insert(db.Text(text, db.Trans(snap(x), snap(y))))
+
+
+def contacts(width):
+    count = max(1, int((width - 0.29) / 0.36 + 1e-9) + 1)
+    start = (width - 0.17 - 0.36 * (count - 1)) / 2
+    return [start + 0.085 + 0.36 * k for k in range(count)]
+
+
+# MOSFET
+# Horizontal gate. The source row faces the channel, the drain row is taken round the right
+# side and the gate contact sits on the left, so the three stubs leave towards the channel.
+
+def mosfet(draw, x, y, flip, w, l):
+    def box(layer, x1, y1, x2, y2):
+        draw.box(layer, x + x1, y + flip * y1, x + x2, y + flip * y2)
+
+    cols = contacts(w)
+    left, right = cols[0] - 0.085, cols[-1] + 0.085
+    drain_y = 0.35 + l
+    gate_y = 0.29 + l / 2
+    drain_stub = right + 0.06 + 0.14 + 0.145
+
+    box("diff", 0, 0, w, 0.58 + l)
+    box("poly", -0.535, 0.29, w + 0.13, 0.29 + l)
+    box("poly", -0.535, gate_y - 0.135, -0.205, gate_y + 0.135)
+    box("npc", -0.555, gate_y - 0.185, -0.185, gate_y + 0.185)
+    box("licon", -0.455, gate_y - 0.085, -0.285, gate_y + 0.085)
+    box("li", -0.535, gate_y - 0.165, -0.205, gate_y + 0.085)
+    box("mcon", -0.455, gate_y - 0.085, -0.285, gate_y + 0.085)
+    box("m1", -0.515, gate_y - 0.145, -0.225, gate_y + 0.145)
+    for row_y, li_low, li_high in ((0.06, -0.02, 0.23), (drain_y, drain_y, drain_y + 0.25)):
+        box("li", left - 0.08, li_low, right + 0.08, li_high)
+        for col in cols:
+            box("licon", col - 0.085, row_y, col + 0.085, row_y + 0.17)
+            box("mcon", col - 0.085, row_y, col + 0.085, row_y + 0.17)
+    box("m1", left - 0.06, 0, right + 0.06, 0.29)
+    box("m1", left - 0.06, drain_y - 0.06, drain_stub + 0.145, drain_y + 0.23)
+    return {"pitch": drain_stub + 0.85, "top": 0.58 + l,
+            "stubs": [(-0.37, gate_y), (w / 2, 0.0), (drain_stub, drain_y + 0.23)]}
+
+
+# DEVICE ROW AND CHANNEL
+# Each row of one polarity has a channel of horizontal second-metal tracks on its outer side.
+# Every terminal drops a first-metal stub to its net's track, and vertical third-metal lines
+# join a net's tracks in the two channels and bring in the capacitor plates.
+
+class Row:
+    def __init__(self, kind, y, flip):
+        self.kind, self.y, self.flip = kind, y, flip
+        self.reach = {}
+        self.tracks = {}
+
+    def reach_to(self, net, x):
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def track_y(self, net):
+        return self.y - self.flip * (1.0 + TRACK_PITCH * self.tracks[net])
+
+
+def place_row(draw, row, devices, x0):
+    x = x0
+    stubs = []
+    lvt_boxes = []
+    top = 0.0
+    for device in devices:
+        drain, gate, source, _ = device["nets"]
+        shape = mosfet(draw, x, row.y, row.flip, device["w"], device["l"])
+        for net, (dx, dy) in zip((gate, source, drain), shape["stubs"]):
+            stubs.append((net, x + dx, row.y + row.flip * dy))
+            row.reach_to(net, x + dx)
+        if "lvt" in device["model"]:
+            lvt_boxes.append((x - 0.18, x + device["w"] + 0.18, 0.58 + device["l"] + 0.18))
+        top = max(top, shape["top"])
+        x += shape["pitch"]
+    for x1, x2, high in lvt_boxes:
+        draw.box("lvtn", x1, row.y - row.flip * 0.18, x2, row.y + row.flip * high)
+
+    # implants, well and tap rail
+    implant, other = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
+    draw.box(implant, x0 - 0.3, row.y - row.flip * 0.125, x, row.y + row.flip * (top + 0.125))
+    tap_y = row.y + row.flip * 1.4
+    draw.box("tap", x0 - 1.7, tap_y, x, tap_y + row.flip * 0.5)
+    draw.box(other, x0 - 1.825, tap_y - row.flip * 0.125, x + 0.125, tap_y + row.flip * 0.625)
+    draw.box("li", x0 - 1.7, tap_y, x, tap_y + row.flip * 0.5)
+    draw.box("m1", x0 - 1.7, tap_y + row.flip * 0.1, x, tap_y + row.flip * 0.4)
+    for k in range(int((x - x0 + 1.3) / 0.5)):
+        cx = x0 - 1.45 + 0.5 * k
+        draw.box("licon", cx - 0.085, tap_y + row.flip * 0.165, cx + 0.085, tap_y + row.flip * 0.335)
+        draw.box("mcon", cx - 0.085, tap_y + row.flip * 0.165, cx + 0.085, tap_y + row.flip * 0.335)
+    if row.kind == "p":
+        draw.box("nwell", x0 - 1.9, row.y + 0.18, x + 0.3, tap_y - 0.68)
+    rail = "vdd" if row.kind == "p" else "vss"
+    rail_x = x0 - 1.2
+    draw.box("m1", rail_x - 0.145, tap_y + row.flip * 0.4, rail_x + 0.145, row.y - row.flip * 0.6)
+    stubs.append((rail, rail_x, row.y - row.flip * 0.6))
+    row.reach_to(rail, rail_x)
+    row.rail = (rail, tap_y + row.flip * 0.25)
+    return stubs, x
+
+
+def assign_tracks(row, extra):
+    # left-edge packing of each net's span onto the fewest tracks
+    spans = dict(row.reach)
+    for net, x in extra:
+        if net in spans:
+            spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
+    ends = []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + 0.6 < low - 0.3:
+                ends[index] = high + 0.3
+                row.tracks[net] = index
+                break
+        else:
+            row.tracks[net] = len(ends)
+            ends.append(high + 0.3)
+    row.spans = spans
+    return len(ends)
+
+
+def draw_channel(draw, row, stubs):
+    for net, (low, high) in row.spans.items():
+        y = row.track_y(net)
+        draw.box("m2", low - 0.3, y - 0.15, high + 0.3, y + 0.15)
+    for net, x, y0 in stubs:
+        y = row.track_y(net)
+        draw.box("m1", x - 0.145, y0, x + 0.145, y - row.flip * 0.16)
+        draw.square("via1", x, y, 0.15)
+
+
+def drop(draw, x, y1, y2, width=0.4):
+    draw.box("m3", x - width / 2, y1, x + width / 2, y2)
+
+
+def via2_on(draw, x, y):
+    draw.square("via2", x, y, 0.2)
+
+
+# CAPACITOR ARRAY
+# Grid cells of pitch PITCH. Each plate has its own lines: the top plate's on fourth metal in
+# the gap to its right, the bottom plate's on second metal in the gap to its left, lower rows
+# nearest the plate so that no tab crosses a line. A grounded third-metal strip runs down the
+# middle of every gap between the two kinds of line and on to the substrate ground.
+
+PITCH = 16.5
+SHIELD = (12.15, 12.65)
+
+
+def top_line(column_x, row):
+    return column_x + 9.54 + 0.7 * row
+
+
+def bottom_line(column_x, row):
+    return column_x + 15.3 - 0.7 * row
+
+
+def capacitor(draw, x, y, size):
+    # capm and its bottom plate; top plate contacts on an inset fourth-metal plate
+    draw.box("capm", x + 1.0, y + 1.0, x + 1.0 + size, y + 1.0 + size)
+    inset = 0.5 if size > 4 else 0.3
+    draw.box("m4", x + 1.0 + inset, y + 1.0 + inset, x + 1.0 + size - inset, y + 1.0 + size - inset)
+    count = int((size - 2 * inset - 0.33) / 0.6) + 1
+    span = 0.2 + 0.6 * (count - 1)
+    start = x + 1.0 + (size - span) / 2 + 0.1
+    for i in range(count):
+        for j in range(count):
+            draw.square("via3", start + 0.6 * i, y + 1.0 + (size - span) / 2 + 0.1 + 0.6 * j, 0.2)
+
+
+def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
+    rows, columns = len(grid), len(grid[0])
+    ends = []
+    for r in range(rows):
+        for c in range(columns):
+            name = grid[r][c]
+            size = sizes.get(name, 7.0)
+            cx, cy = x0 + c * PITCH, y0 + r * PITCH
+            capacitor(draw, cx, cy, size)
+            dummy = name is None
+            real_row = r - 1 if rows > 2 else r
+            top_side, bottom_side = +1, -1
+            if dummy and r == 0:
+                top_side, bottom_side = -1, +1
+            elif dummy and 0 < r < rows - 1:
+                top_side = bottom_side = -1 if c == 0 else +1
+            # bottom plate with its via2 on one side
+            plate_x1 = cx + 0.86 - (0.66 if bottom_side < 0 else 0)
+            plate_x2 = cx + 1.14 + size + (0.66 if bottom_side > 0 else 0)
+            draw.box("m3", plate_x1, cy + 0.86, plate_x2, cy + 1.14 + size)
+            via_x = cx + 0.45 if bottom_side < 0 else cx + 1.55 + size
+            tab_y = cy + 1.0 + size / 2
+            for dy in (-0.3, 0.3):
+                via2_on(draw, via_x, tab_y + dy)
+            top_y = tab_y
+            if dummy:
+                shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
+                            else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
+                draw.box("m4", cx + 1.5 if top_side > 0 else cx + 1.0 + size - 0.5, top_y - 0.2,
+                         shield_x + 0.25 * top_side, top_y + 0.2)
+                draw.square("via3", shield_x, top_y, 0.2)
+                shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
+                            else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
+                draw.box("m2", via_x - 0.2 * bottom_side, tab_y - 0.45, shield_x + 0.2 * bottom_side,
+                         tab_y + 0.45)
+                via2_on(draw, shield_x, tab_y)
+                continue
+            line = top_line(cx, real_row)
+            draw.box("m4", cx + 1.5, top_y - 0.2, line + 0.2, top_y + 0.2)
+            draw.box("m4", line - 0.2, top_y + 0.2, line + 0.2, y0 - 1.3)
+            ends.append((name, "top", line))
+            line = bottom_line(cx - PITCH, real_row)
+            draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
+            draw.box("m2", line - 0.2, tab_y, line + 0.2, y0 - 1.3)
+            ends.append((name, "bottom", line))
+    for name, plate, line in ends:
+        draw.square("via3" if plate == "top" else "via2", line, y0 - 1.05, 0.2)
+    for c in range(-1, columns):
+        x = x0 + c * PITCH
+        drop(draw, x + SHIELD[0] + 0.25, shield_bottom, y0 + rows * PITCH, width=0.5)
+    return ends, [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)]
+
+
+# LEAF
+
+def leaf(name, grid, sizes, order):
+    ports, devices = devices_of(name)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw = Drawing(layout, layout.create_cell(name))
+
+    caps = {d["name"]: d for d in devices if "cap_mim" in d["model"]}
+    fets = [d for d in devices if "fet" in d["model"]]
+    fets.sort(key=order)
+    sizes = {key: caps[key]["w"] for key in caps}
+
+    # rows back to back, taps facing
+    nrow, prow = Row("n", 0.0, +1), Row("p", 4.6, -1)
+    nstubs, nend = place_row(draw, nrow, [d for d in fets if "nfet" in d["model"]], 2.0)
+    pstubs, pend = place_row(draw, prow, [d for d in fets if "pfet" in d["model"]], 2.0)
+
+    # capacitor lines: where they land
+    width = max(nend, pend)
+    columns = len(grid[0])
+    x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
+    array_lines = []
+    for r, row_names in enumerate(grid):
+        for c, cap in enumerate(row_names):
+            if cap is None:
+                continue
+            cx = x0 + c * PITCH
+            real_row = r - 1 if len(grid) > 2 else r
+            top, bottom = caps[cap]["nets"]
+            array_lines.append((top, top_line(cx, real_row)))
+            array_lines.append((bottom, bottom_line(cx - PITCH, real_row)))
+    shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)]
+
+    # joiners for nets in both channels
+    taken = [x for _, x in array_lines] + shields
+    joiners = []
+    for net in sorted(set(nrow.reach) & set(prow.reach)):
+        if any(n == net for n, _ in array_lines):
+            continue
+        low = min(nrow.reach[net][0], prow.reach[net][0])
+        high = max(nrow.reach[net][1], prow.reach[net][1])
+        x = round(((low + high) / 2) / DROP_PITCH) * DROP_PITCH
+        step = 0
+        while any(abs(x - t) < 0.8 for t in taken):
+            step += 1
+            x += DROP_PITCH * step * (-1) ** step
+        taken.append(x)
+        joiners.append((net, x))
+
+    lines = array_lines + joiners
+    assign_tracks(nrow, lines + [("vss", x) for x in shields])
+    count_p = assign_tracks(prow, lines)
+    y_array = prow.y + 1.0 + TRACK_PITCH * count_p + 3.0
+    draw_channel(draw, nrow, nstubs)
+    draw_channel(draw, prow, pstubs)
+
+    # vertical lines
+    for net, x in lines:
+        ys = [row.track_y(net) for row in (nrow, prow) if net in row.tracks]
+        top = y_array - 1.05 if (net, x) in array_lines else max(ys)
+        drop(draw, x, min(ys) - 0.2, top + 0.2)
+        for y in ys:
+            via2_on(draw, x, y)
+    vss_y = nrow.track_y("vss")
+    draw_array(draw, grid, sizes, x0, y_array, vss_y - 0.25)
+    for x in shields:
+        via2_on(draw, x, vss_y)
+
+    # ports
+    for port in ports:
+        for row in (nrow, prow):
+            if port in row.tracks:
+                draw.label("m2", port, row.spans[port][0], row.track_y(port))
+                break
+        else:
+            print("port without a track:", port, file=sys.stderr)
+    for row in (nrow, prow):
+        rail, y = row.rail
+        draw.label("m1", rail, 1.0, y)
+    return layout
+
+
+# MDAC ARRAY
+# Common centroid: p and n sides, Cs and Cf each centred on the array's middle, dummies round.
+
+def mdac_array():
+    cs = lambda s, k: "xside%s.xu%d.xcs" % (s, k)
+    cf = lambda s, k: "xside%s.xcf%d" % (s, k)
+    core = [
+        [cs("p", 1), cs("n", 1), cs("p", 2), cs("n", 2)],
+        [cs("n", 3), cf("p", 1), cf("n", 1), cs("p", 3)],
+        [cs("p", 4), cf("n", 2), cf("p", 2), cs("n", 4)],
+        [cs("n", 5), cs("p", 5), cs("n", 6), cs("p", 6)],
+    ]
+    grid = [[None] * 6] + [[None] + row + [None] for row in core] + [[None] * 6]
+
+    def order(device):
+        name = device["name"]
+        group = 0 if name.startswith("xsidep") else 2 if name.startswith("xsiden") else 1
+        return (group, name if group < 2 else "~" + name)
+
+    return leaf("mdac_array", grid, {}, order)
+
+
+def cmfb():
+    grid = [["xcrp", "xcsp", "xcsn", "xcrn"]]
+    return leaf("cmfb", grid, {}, lambda device: device["name"])
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    cells = {"mdac_array": mdac_array(), "cmfb": cmfb()}
+    for name, layout in cells.items():
+        layout.write(os.path.join(OUT, name + ".gds"))
+
+    # assembled core for the picture
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("mdac_core")
+    x = 0
+    for name in ("mdac_array", "cmfb"):
+        core.read(os.path.join(OUT, name + ".gds"))
+        child = core.cell(name)
+        box = child.bbox()
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width()
+    core.write(os.path.join(OUT, "mdac_core.gds"))
+
+
+if __name__ == "__main__":
+    main()
