@@ -113,15 +113,17 @@ def mosfet(draw, x, y, flip, w, l):
     box("li", -0.535, gate_y - 0.165, -0.205, gate_y + 0.085)
     box("mcon", -0.455, gate_y - 0.085, -0.285, gate_y + 0.085)
     box("m1", -0.515, gate_y - 0.145, -0.225, gate_y + 0.145)
-    for row_y, li_low, li_high in ((0.06, -0.02, 0.23), (drain_y, drain_y, drain_y + 0.25)):
-        box("li", left - 0.08, li_low, right + 0.08, li_high)
+    for row_y, li_low, li_high, li_end in ((0.06, -0.02, 0.23, right + 0.08),
+                                           (drain_y, drain_y, drain_y + 0.25, drain_stub + 0.165)):
+        box("li", left - 0.08, li_low, li_end, li_high)
         for col in cols:
             box("licon", col - 0.085, row_y, col + 0.085, row_y + 0.17)
-            box("mcon", col - 0.085, row_y, col + 0.085, row_y + 0.17)
-    box("m1", left - 0.06, 0, right + 0.06, 0.29)
-    box("m1", left - 0.06, drain_y - 0.06, drain_stub + 0.145, drain_y + 0.23)
-    return {"pitch": drain_stub + 0.85, "top": 0.58 + l,
-            "stubs": [(-0.37, gate_y), (w / 2, 0.0), (drain_stub, drain_y + 0.23)]}
+
+    # one contact to first metal for each terminal keeps source and drain metal apart
+    box("mcon", w / 2 - 0.085, 0.06, w / 2 + 0.085, 0.23)
+    box("mcon", drain_stub - 0.085, drain_y + 0.04, drain_stub + 0.085, drain_y + 0.21)
+    return {"pitch": drain_stub + 0.9, "top": 0.58 + l,
+            "stubs": [(-0.37, gate_y), (w / 2, 0.29), (drain_stub, drain_y + 0.27)]}
 
 
 # DEVICE ROW AND CHANNEL
@@ -184,24 +186,47 @@ def place_row(draw, row, devices, x0):
     return stubs, x
 
 
-def assign_tracks(row, extra):
-    # left-edge packing of each net's span onto the fewest tracks
+def assign_tracks(row, extra, pairs):
+    # Paired nets take adjacent tracks of one common span, so that every line crossing one
+    # crosses the other too; a ground track separates the pairs.
     spans = dict(row.reach)
+    paired = [pair for pair in pairs if all(net in spans for net in pair)]
+    if len(paired) > 1:
+        ranges = [spans[net] for pair in paired for net in pair] + [spans.get("vss", spans[paired[0][0]])]
+        spans["vss"] = (min(low for low, _ in ranges), max(high for _, high in ranges))
     for net, x in extra:
         if net in spans:
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
+    shared = [net for pair in paired for net in pair] + (["vss"] if len(paired) > 1 else [])
+    if shared:
+        low = min(spans[net][0] for net in shared)
+        high = max(spans[net][1] for net in shared)
+    index = 0
+    for pair in paired:
+        if index:
+            spans["vss"] = (low, high)
+            row.tracks["vss"] = index
+            index += 1
+        for offset, net in enumerate(pair):
+            spans[net] = (low, high)
+            row.tracks[net] = index + offset
+        index += 2
+
+    # left-edge packing of the other spans onto the fewest tracks
     ends = []
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
-        for index, end in enumerate(ends):
+        if net in row.tracks:
+            continue
+        for slot, end in enumerate(ends):
             if end + 0.6 < low - 0.3:
-                ends[index] = high + 0.3
-                row.tracks[net] = index
+                ends[slot] = high + 0.3
+                row.tracks[net] = index + slot
                 break
         else:
-            row.tracks[net] = len(ends)
+            row.tracks[net] = index + len(ends)
             ends.append(high + 0.3)
     row.spans = spans
-    return len(ends)
+    return index + len(ends)
 
 
 def draw_channel(draw, row, stubs):
@@ -240,17 +265,11 @@ def bottom_line(column_x, row):
     return column_x + 15.3 - 0.7 * row
 
 
-def capacitor(draw, x, y, size):
-    # capm and its bottom plate; top plate contacts on an inset fourth-metal plate
+def capacitor(draw, x, y, size, side):
+    # One top-plate contact at the edge: fourth metal over the plate adds to every unit alike,
+    # but Magic extracts it as coupling between the plates, so it is kept small.
     draw.box("capm", x + 1.0, y + 1.0, x + 1.0 + size, y + 1.0 + size)
-    inset = 0.5 if size > 4 else 0.3
-    draw.box("m4", x + 1.0 + inset, y + 1.0 + inset, x + 1.0 + size - inset, y + 1.0 + size - inset)
-    count = int((size - 2 * inset - 0.33) / 0.6) + 1
-    span = 0.2 + 0.6 * (count - 1)
-    start = x + 1.0 + (size - span) / 2 + 0.1
-    for i in range(count):
-        for j in range(count):
-            draw.square("via3", start + 0.6 * i, y + 1.0 + (size - span) / 2 + 0.1 + 0.6 * j, 0.2)
+    draw.square("via3", x + size + 0.74 if side > 0 else x + 1.26, y + 1.0 + size / 2, 0.2)
 
 
 def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
@@ -261,7 +280,6 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             name = grid[r][c]
             size = sizes.get(name, 7.0)
             cx, cy = x0 + c * PITCH, y0 + r * PITCH
-            capacitor(draw, cx, cy, size)
             dummy = name is None
             real_row = r - 1 if rows > 2 else r
             top_side, bottom_side = +1, -1
@@ -269,6 +287,8 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
                 top_side, bottom_side = -1, +1
             elif dummy and 0 < r < rows - 1:
                 top_side = bottom_side = -1 if c == 0 else +1
+            capacitor(draw, cx, cy, size, top_side)
+
             # bottom plate with its via2 on one side
             plate_x1 = cx + 0.86 - (0.66 if bottom_side < 0 else 0)
             plate_x2 = cx + 1.14 + size + (0.66 if bottom_side > 0 else 0)
@@ -281,7 +301,7 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             if dummy:
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
                             else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
-                draw.box("m4", cx + 1.5 if top_side > 0 else cx + 1.0 + size - 0.5, top_y - 0.2,
+                draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, top_y - 0.2,
                          shield_x + 0.25 * top_side, top_y + 0.2)
                 draw.square("via3", shield_x, top_y, 0.2)
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
@@ -291,7 +311,7 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
                 via2_on(draw, shield_x, tab_y)
                 continue
             line = top_line(cx, real_row)
-            draw.box("m4", cx + 1.5, top_y - 0.2, line + 0.2, top_y + 0.2)
+            draw.box("m4", cx + size + 0.54, top_y - 0.2, line + 0.2, top_y + 0.2)
             draw.box("m4", line - 0.2, top_y + 0.2, line + 0.2, y0 - 1.3)
             ends.append((name, "top", line))
             line = bottom_line(cx - PITCH, real_row)
@@ -357,8 +377,10 @@ def leaf(name, grid, sizes, order):
         joiners.append((net, x))
 
     lines = array_lines + joiners
-    assign_tracks(nrow, lines + [("vss", x) for x in shields])
-    count_p = assign_tracks(prow, lines)
+    pairs = [("sump", "sumn"), ("outp", "outn")]
+    grounds = [("vss", x) for x in shields]
+    assign_tracks(nrow, lines + grounds, pairs)
+    count_p = assign_tracks(prow, lines + grounds, pairs)
     y_array = prow.y + 1.0 + TRACK_PITCH * count_p + 3.0
     draw_channel(draw, nrow, nstubs)
     draw_channel(draw, prow, pstubs)
@@ -373,7 +395,9 @@ def leaf(name, grid, sizes, order):
     vss_y = nrow.track_y("vss")
     draw_array(draw, grid, sizes, x0, y_array, vss_y - 0.25)
     for x in shields:
-        via2_on(draw, x, vss_y)
+        for row in (nrow, prow):
+            if "vss" in row.tracks:
+                via2_on(draw, x, row.track_y("vss"))
 
     # ports
     for port in ports:
