@@ -1,7 +1,9 @@
 CONFIG := signoff/rajcyclicradix.toml
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl convert test logic signoff clean
+.PHONY: all rtl convert test logic signoff layout picture clean
 
 all: rtl
 
@@ -25,6 +27,13 @@ logic:
 
 signoff: rtl
 	signoff run $(CONFIG)
+
+# GDS of the MDAC core leaves and the assembled core, under build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/mdac_core.py
+
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build spec
