@@ -95,7 +95,7 @@ def contacts(width):
 # Horizontal gate. The source row faces the channel, the drain row is taken round the right
 # side and the gate contact sits on the left, so the three stubs leave towards the channel.
 
-def mosfet(draw, x, y, flip, w, l):
+def mosfet(draw, x, y, flip, w, l, staggered=False):
     def box(layer, x1, y1, x2, y2):
         draw.box(layer, x + x1, y + flip * y1, x + x2, y + flip * y2)
 
@@ -113,17 +113,26 @@ def mosfet(draw, x, y, flip, w, l):
     box("li", -0.535, gate_y - 0.165, -0.205, gate_y + 0.085)
     box("mcon", -0.455, gate_y - 0.085, -0.285, gate_y + 0.085)
     box("m1", -0.515, gate_y - 0.145, -0.225, gate_y + 0.145)
-    for row_y, li_low, li_high, li_end in ((0.06, -0.02, 0.23, right + 0.08),
-                                           (drain_y, drain_y, drain_y + 0.25, drain_stub + 0.165)):
-        box("li", left - 0.08, li_low, li_end, li_high)
-        for col in cols:
+
+    # A switch between a summing node and an output takes its source contacts on the left half
+    # and its drain contacts on the right, so that no contact row faces the other across the gate.
+    source_cols, drain_cols = cols, cols
+    if staggered and len(cols) > 2:
+        source_cols = [col for col in cols if col < w / 2 - 0.2]
+        drain_cols = [col for col in cols if col > w / 2 + 0.2]
+    source_x = sum(source_cols) / len(source_cols)
+    for row_y, li_low, li_high, row_cols, li_end in (
+            (0.06, -0.02, 0.23, source_cols, source_cols[-1] + 0.165),
+            (drain_y, drain_y, drain_y + 0.25, drain_cols, drain_stub + 0.165)):
+        box("li", row_cols[0] - 0.165, li_low, li_end, li_high)
+        for col in row_cols:
             box("licon", col - 0.085, row_y, col + 0.085, row_y + 0.17)
 
     # one contact to first metal for each terminal keeps source and drain metal apart
-    box("mcon", w / 2 - 0.085, 0.06, w / 2 + 0.085, 0.23)
+    box("mcon", source_x - 0.085, 0.06, source_x + 0.085, 0.23)
     box("mcon", drain_stub - 0.085, drain_y + 0.04, drain_stub + 0.085, drain_y + 0.21)
     return {"pitch": drain_stub + 0.9, "top": 0.58 + l,
-            "stubs": [(-0.37, gate_y), (w / 2, 0.29), (drain_stub, drain_y + 0.27)]}
+            "stubs": [(-0.37, gate_y), (source_x, 0.29), (drain_stub, drain_y + 0.27)]}
 
 
 # DEVICE ROW AND CHANNEL
@@ -152,7 +161,8 @@ def place_row(draw, row, devices, x0):
     top = 0.0
     for device in devices:
         drain, gate, source, _ = device["nets"]
-        shape = mosfet(draw, x, row.y, row.flip, device["w"], device["l"])
+        terminals = {drain[:3], source[:3]}
+        shape = mosfet(draw, x, row.y, row.flip, device["w"], device["l"], terminals == {"sum", "out"})
         for net, (dx, dy) in zip((gate, source, drain), shape["stubs"]):
             stubs.append((net, x + dx, row.y + row.flip * dy))
             row.reach_to(net, x + dx)
