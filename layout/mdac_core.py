@@ -53,7 +53,7 @@ def flatten(subckts, name, nets, values, path, devices):
             flatten(subckts, model, wired, given, path + words[0] + ".", devices)
         else:
             devices.append({"name": path + words[0], "model": model, "nets": wired,
-                            "w": given.get("w"), "l": given.get("l")})
+                            "w": given.get("w"), "l": given.get("l"), "nf": given.get("nf", 1)})
     return devices
 
 
@@ -154,6 +154,10 @@ class Row:
         return self.y - self.flip * (1.0 + TRACK_PITCH * self.tracks[net])
 
 
+def height(devices):
+    return max([0.58 + device["l"] for device in devices] + [0.93])
+
+
 def place_row(draw, row, devices, x0):
     x = x0
     stubs = []
@@ -176,7 +180,7 @@ def place_row(draw, row, devices, x0):
     # implants, well and tap rail
     implant, other = ("nsdm", "psdm") if row.kind == "n" else ("psdm", "nsdm")
     draw.box(implant, x0 - 0.3, row.y - row.flip * 0.125, x, row.y + row.flip * (top + 0.125))
-    tap_y = row.y + row.flip * 1.4
+    tap_y = row.y + row.flip * (height(devices) + 0.47)
     draw.box("tap", x0 - 1.7, tap_y, x, tap_y + row.flip * 0.5)
     draw.box(other, x0 - 1.825, tap_y - row.flip * 0.125, x + 0.125, tap_y + row.flip * 0.625)
     draw.box("li", x0 - 1.7, tap_y, x, tap_y + row.flip * 0.5)
@@ -338,25 +342,32 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
 
 # LEAF
 
-def leaf(name, grid, sizes, order):
+def in_rows(order):
+    def arrange(fets):
+        fets = sorted(fets, key=order)
+        return [d for d in fets if "nfet" in d["model"]], [d for d in fets if "pfet" in d["model"]]
+    return arrange
+
+
+def leaf(name, grid, arrange, pairs):
     ports, devices = devices_of(name)
     layout = db.Layout()
     layout.dbu = 0.001
     draw = Drawing(layout, layout.create_cell(name))
 
     caps = {d["name"]: d for d in devices if "cap_mim" in d["model"]}
-    fets = [d for d in devices if "fet" in d["model"]]
-    fets.sort(key=order)
     sizes = {key: caps[key]["w"] for key in caps}
+    nfets, pfets = arrange([d for d in devices if "fet" in d["model"]])
 
     # rows back to back, taps facing
-    nrow, prow = Row("n", 0.0, +1), Row("p", 4.6, -1)
-    nstubs, nend = place_row(draw, nrow, [d for d in fets if "nfet" in d["model"]], 2.0)
-    pstubs, pend = place_row(draw, prow, [d for d in fets if "pfet" in d["model"]], 2.0)
+    nrow = Row("n", 0.0, +1)
+    prow = Row("p", height(nfets) + 0.47 + 1.8 + 0.47 + height(pfets), -1)
+    nstubs, nend = place_row(draw, nrow, nfets, 2.0)
+    pstubs, pend = place_row(draw, prow, pfets, 2.0)
 
     # capacitor lines: where they land
     width = max(nend, pend)
-    columns = len(grid[0])
+    columns = len(grid[0]) if grid else 0
     x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
     array_lines = []
     for r, row_names in enumerate(grid):
@@ -368,7 +379,7 @@ def leaf(name, grid, sizes, order):
             top, bottom = caps[cap]["nets"]
             array_lines.append((top, top_line(cx, real_row)))
             array_lines.append((bottom, bottom_line(cx - PITCH, real_row)))
-    shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)]
+    shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)] if grid else []
 
     # joiners for nets in both channels
     taken = [x for _, x in array_lines] + shields
@@ -387,7 +398,6 @@ def leaf(name, grid, sizes, order):
         joiners.append((net, x))
 
     lines = array_lines + joiners
-    pairs = [("sump", "sumn"), ("outp", "outn")]
     grounds = [("vss", x) for x in shields]
     assign_tracks(nrow, lines + grounds, pairs)
     count_p = assign_tracks(prow, lines + grounds, pairs)
@@ -402,8 +412,8 @@ def leaf(name, grid, sizes, order):
         drop(draw, x, min(ys) - 0.2, top + 0.2)
         for y in ys:
             via2_on(draw, x, y)
-    vss_y = nrow.track_y("vss")
-    draw_array(draw, grid, sizes, x0, y_array, vss_y - 0.25)
+    if grid:
+        draw_array(draw, grid, sizes, x0, y_array, nrow.track_y("vss") - 0.25)
     for x in shields:
         for row in (nrow, prow):
             if "vss" in row.tracks:
@@ -442,17 +452,60 @@ def mdac_array():
         group = 0 if name.startswith("xsidep") else 2 if name.startswith("xsiden") else 1
         return (group, name if group < 2 else "~" + name)
 
-    return leaf("mdac_array", grid, {}, order)
+    return leaf("mdac_array", grid, in_rows(order), [("sump", "sumn"), ("outp", "outn")])
 
 
 def cmfb():
     grid = [["xcrp", "xcsp", "xcsn", "xcrn"]]
-    return leaf("cmfb", grid, {}, lambda device: device["name"])
+    return leaf("cmfb", grid, in_rows(lambda device: device["name"]), [("outp", "outn")])
+
+
+# OTA
+# Every multi-finger device is drawn finger by finger. Two devices of equal size next to each
+# other in the netlist are a matched pair and are interdigitated ABBA, and each group of fingers
+# has a shorted dummy at both ends.
+
+def interdigitated(fets):
+    def fingers(device):
+        count = int(device.get("nf") or 1)
+        return [dict(device, name="%s.%d" % (device["name"], k), w=device["w"] / count)
+                for k in range(count)]
+
+    def matched(a, b):
+        return all(a[key] == b[key] for key in ("model", "w", "l", "nf"))
+
+    groups = []
+    while fets:
+        if len(fets) > 1 and matched(fets[0], fets[1]):
+            groups.append(fets[:2])
+            fets = fets[2:]
+        else:
+            groups.append(fets[:1])
+            fets = fets[1:]
+
+    rows = {"n": [], "p": []}
+    for group in groups:
+        split = [fingers(device) for device in group]
+        if len(split) == 2:
+            sequence = []
+            for k, (a, b) in enumerate(zip(*split)):
+                sequence += [a, b] if k % 2 == 0 else [b, a]
+        else:
+            sequence = split[0]
+        kind = "n" if "nfet" in group[0]["model"] else "p"
+        rail = "vss" if kind == "n" else "vdd"
+        dummy = dict(sequence[0], name=group[0]["name"] + ".dummy", nets=[rail] * 4)
+        rows[kind] += [dummy] + sequence + [dummy]
+    return rows["n"], rows["p"]
+
+
+def ota():
+    return leaf("ota", [], interdigitated, [("inn", "inp"), ("outp", "outn")])
 
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    cells = {"mdac_array": mdac_array(), "cmfb": cmfb()}
+    cells = {"mdac_array": mdac_array(), "ota": ota(), "cmfb": cmfb()}
     for name, layout in cells.items():
         layout.write(os.path.join(OUT, name + ".gds"))
 
@@ -461,7 +514,7 @@ def main():
     core.dbu = 0.001
     top = core.create_cell("mdac_core")
     x = 0
-    for name in ("mdac_array", "cmfb"):
+    for name in cells:
         core.read(os.path.join(OUT, name + ".gds"))
         child = core.cell(name)
         box = child.bbox()
