@@ -325,8 +325,8 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
                 via2_on(draw, shield_x, tab_y)
                 continue
             line = top_line(cx, real_row)
-            draw.box("m4", cx + size + 0.54, top_y - 0.2, line + 0.2, top_y + 0.2)
-            draw.box("m4", line - 0.2, top_y + 0.2, line + 0.2, y0 - 1.3)
+            draw.box("m4", cx + size + 0.575, top_y - 0.165, line + 0.2, top_y + 0.165)
+            draw.box("m4", line - 0.2, top_y + 0.165, line + 0.2, y0 - 1.3)
             ends.append((name, "top", line))
             line = bottom_line(cx - PITCH, real_row)
             draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
