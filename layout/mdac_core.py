@@ -349,7 +349,14 @@ def in_rows(order):
     return arrange
 
 
-def leaf(name, grid, arrange, pairs):
+# Nets shared by neighbouring leaves leave on second-metal pins at one height in every leaf,
+# below the channels, and reach the leaf's side, so that leaves placed side by side join there.
+# The drops to the pins are listed from the inside out, with ground between the summing nodes
+# and the outputs.
+PIN_ORDER = ["vdd", "vcmfb", "outp", "outn", "vss", "sump", "sumn"]
+
+
+def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
     ports, devices = devices_of(name)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -397,7 +404,17 @@ def leaf(name, grid, arrange, pairs):
         taken.append(x)
         joiners.append((net, x))
 
-    lines = array_lines + joiners
+    # drops to the side pins
+    pins = pins or {}
+    right = max([width] + taken) + 1.0
+    left = min([0.0] + taken) - 1.0
+    pin_lines = {}
+    for side, nets in pins.items():
+        for k, (core_net, net) in enumerate(nets):
+            x = right + k * DROP_PITCH if side == "right" else left - k * DROP_PITCH
+            pin_lines[(net, x)] = (core_net, side, pin_top - 0.8 * PIN_ORDER.index(core_net))
+
+    lines = array_lines + joiners + list(pin_lines)
     grounds = [("vss", x) for x in shields]
     assign_tracks(nrow, lines + grounds, pairs)
     count_p = assign_tracks(prow, lines + grounds, pairs)
@@ -409,7 +426,8 @@ def leaf(name, grid, arrange, pairs):
     for net, x in lines:
         ys = [row.track_y(net) for row in (nrow, prow) if net in row.tracks]
         top = y_array - 1.05 if (net, x) in array_lines else max(ys)
-        drop(draw, x, min(ys) - 0.2, top + 0.2)
+        bottom = pin_lines[(net, x)][2] if (net, x) in pin_lines else min(ys)
+        drop(draw, x, bottom - 0.2, top + 0.2)
         for y in ys:
             via2_on(draw, x, y)
     if grid:
@@ -430,13 +448,21 @@ def leaf(name, grid, arrange, pairs):
     for row in (nrow, prow):
         rail, y = row.rail
         draw.label("m1", rail, 1.0, y)
-    return layout
+
+    # side pins
+    box = draw.cell.dbbox()
+    for (net, x), (core_net, side, y) in pin_lines.items():
+        edge = box.right + 0.5 if side == "right" else box.left - 0.5
+        draw.box("m2", x + (0.2 if side == "left" else -0.2), y - 0.15, edge, y + 0.15)
+        via2_on(draw, x, y)
+        draw.label("m2", net, (x + edge) / 2, y)
+    return layout, min(nrow.track_y(net) for net in nrow.tracks) - 0.15
 
 
 # MDAC ARRAY
 # Common centroid: p and n sides, Cs and Cf each centred on the array's middle, dummies round.
 
-def mdac_array():
+def mdac_array(pin_top):
     cs = lambda s, k: "xside%s.xu%d.xcs" % (s, k)
     cf = lambda s, k: "xside%s.xcf%d" % (s, k)
     core = [
@@ -452,12 +478,16 @@ def mdac_array():
         group = 0 if name.startswith("xsidep") else 2 if name.startswith("xsiden") else 1
         return (group, name if group < 2 else "~" + name)
 
-    return leaf("mdac_array", grid, in_rows(order), [("sump", "sumn"), ("outp", "outn")])
+    right = [(net, net) for net in ("sump", "sumn", "vss", "outp", "outn", "vdd")]
+    return leaf("mdac_array", grid, in_rows(order), [("sump", "sumn"), ("outp", "outn")],
+                {"right": right}, pin_top)
 
 
-def cmfb():
+def cmfb(pin_top):
     grid = [["xcrp", "xcsp", "xcsn", "xcrn"]]
-    return leaf("cmfb", grid, in_rows(lambda device: device["name"]), [("outp", "outn")])
+    left = [(net, net) for net in ("vss", "outp", "outn", "vdd", "vcmfb")]
+    return leaf("cmfb", grid, in_rows(lambda device: device["name"]), [("outp", "outn")],
+                {"left": left}, pin_top)
 
 
 # OTA
@@ -499,26 +529,32 @@ def interdigitated(fets):
     return rows["n"], rows["p"]
 
 
-def ota():
-    return leaf("ota", [], interdigitated, [("inn", "inp"), ("outp", "outn")])
+def ota(pin_top):
+    left = [("sump", "inn"), ("sumn", "inp")] + [(net, net) for net in ("vss", "outp", "outn", "vdd")]
+    right = [(net, net) for net in ("vss", "outp", "outn", "vdd", "vcmfb")]
+    return leaf("ota", [], interdigitated, [("inn", "inp"), ("outp", "outn")],
+                {"left": left, "right": right}, pin_top)
 
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    cells = {"mdac_array": mdac_array(), "ota": ota(), "cmfb": cmfb()}
-    for name, layout in cells.items():
-        layout.write(os.path.join(OUT, name + ".gds"))
+    leaves = {"mdac_array": mdac_array, "ota": ota, "cmfb": cmfb}
 
-    # assembled core for the picture
+    # the pins sit below the deepest channel of the three
+    pin_top = min(build(0.0)[1] for build in leaves.values()) - 1.0
+    for name, build in leaves.items():
+        build(pin_top)[0].write(os.path.join(OUT, name + ".gds"))
+
+    # assembled core for the picture, leaves abutting left to right
     core = db.Layout()
     core.dbu = 0.001
     top = core.create_cell("mdac_core")
     x = 0
-    for name in cells:
+    for name in leaves:
         core.read(os.path.join(OUT, name + ".gds"))
         child = core.cell(name)
         box = child.bbox()
-        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, 0)))
         x += box.width()
     core.write(os.path.join(OUT, "mdac_core.gds"))
 
