@@ -345,7 +345,7 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
 def in_rows(order):
     def arrange(fets):
         fets = sorted(fets, key=order)
-        return [d for d in fets if "nfet" in d["model"]], [d for d in fets if "pfet" in d["model"]]
+        return [([d for d in fets if "nfet" in d["model"]], [d for d in fets if "pfet" in d["model"]])]
     return arrange
 
 
@@ -364,16 +364,30 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
 
     caps = {d["name"]: d for d in devices if "cap_mim" in d["model"]}
     sizes = {key: caps[key]["w"] for key in caps}
-    nfets, pfets = arrange([d for d in devices if "fet" in d["model"]])
+    banks = arrange([d for d in devices if "fet" in d["model"]])
 
-    # rows back to back, taps facing
-    nrow = Row("n", 0.0, +1)
-    prow = Row("p", height(nfets) + 0.47 + 1.8 + 0.47 + height(pfets), -1)
-    nstubs, nend = place_row(draw, nrow, nfets, 2.0)
-    pstubs, pend = place_row(draw, prow, pfets, 2.0)
+    # Each bank is an n row and a p row back to back, taps facing, with a channel on either
+    # side; banks stack upwards with room for channels of every net of the leaf.
+    reserve = 1.0 + TRACK_PITCH * (len({net for d in devices for net in d["nets"]}) + 2)
+    rows, stubs, width = [], [], 0.0
+    y = 0.0
+    for nfets, pfets in banks:
+        nrow = Row("n", y, +1)
+        prow = Row("p", y + height(nfets) + 0.47 + 1.8 + 0.47 + height(pfets), -1)
+        for row, fets in ((nrow, nfets), (prow, pfets)):
+            row_stubs, end = place_row(draw, row, fets, 2.0)
+            rows.append(row)
+            stubs.append(row_stubs)
+            width = max(width, end)
+        y = prow.y + 2 * reserve
+
+    # a row with both pairs takes a ground track between them, tied to the ground of the others
+    for row in rows:
+        paired = [pair for pair in pairs if all(net in row.reach for net in pair)]
+        if len(paired) > 1:
+            row.reach_to("vss", min(row.reach[net][0] for pair in paired for net in pair))
 
     # capacitor lines: where they land
-    width = max(nend, pend)
     columns = len(grid[0]) if grid else 0
     x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
     array_lines = []
@@ -388,14 +402,15 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
             array_lines.append((bottom, bottom_line(cx - PITCH, real_row)))
     shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)] if grid else []
 
-    # joiners for nets in both channels
+    # joiners for nets in more than one channel
     taken = [x for _, x in array_lines] + shields
     joiners = []
-    for net in sorted(set(nrow.reach) & set(prow.reach)):
-        if any(n == net for n, _ in array_lines):
+    for net in sorted({net for row in rows for net in row.reach}):
+        reached = [row.reach[net] for row in rows if net in row.reach]
+        if len(reached) < 2 or any(n == net for n, _ in array_lines):
             continue
-        low = min(nrow.reach[net][0], prow.reach[net][0])
-        high = max(nrow.reach[net][1], prow.reach[net][1])
+        low = min(span[0] for span in reached)
+        high = max(span[1] for span in reached)
         x = round(((low + high) / 2) / DROP_PITCH) * DROP_PITCH
         step = 0
         while any(abs(x - t) < 0.8 for t in taken):
@@ -416,36 +431,35 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
 
     lines = array_lines + joiners + list(pin_lines)
     grounds = [("vss", x) for x in shields]
-    assign_tracks(nrow, lines + grounds, pairs)
-    count_p = assign_tracks(prow, lines + grounds, pairs)
-    y_array = prow.y + 1.0 + TRACK_PITCH * count_p + 3.0
-    draw_channel(draw, nrow, nstubs)
-    draw_channel(draw, prow, pstubs)
+    counts = [assign_tracks(row, lines + grounds, pairs) for row in rows]
+    y_array = rows[-1].y + 1.0 + TRACK_PITCH * counts[-1] + 3.0
+    for row, row_stubs in zip(rows, stubs):
+        draw_channel(draw, row, row_stubs)
 
     # vertical lines
     for net, x in lines:
-        ys = [row.track_y(net) for row in (nrow, prow) if net in row.tracks]
+        ys = [row.track_y(net) for row in rows if net in row.tracks]
         top = y_array - 1.05 if (net, x) in array_lines else max(ys)
         bottom = pin_lines[(net, x)][2] if (net, x) in pin_lines else min(ys)
         drop(draw, x, bottom - 0.2, top + 0.2)
         for y in ys:
             via2_on(draw, x, y)
     if grid:
-        draw_array(draw, grid, sizes, x0, y_array, nrow.track_y("vss") - 0.25)
+        draw_array(draw, grid, sizes, x0, y_array, rows[0].track_y("vss") - 0.25)
     for x in shields:
-        for row in (nrow, prow):
+        for row in rows:
             if "vss" in row.tracks:
                 via2_on(draw, x, row.track_y("vss"))
 
     # ports
     for port in ports:
-        for row in (nrow, prow):
+        for row in rows:
             if port in row.tracks:
                 draw.label("m2", port, row.spans[port][0], row.track_y(port))
                 break
         else:
             print("port without a track:", port, file=sys.stderr)
-    for row in (nrow, prow):
+    for row in rows:
         rail, y = row.rail
         draw.label("m1", rail, 1.0, y)
 
@@ -456,7 +470,7 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
         draw.box("m2", x + (0.2 if side == "left" else -0.2), y - 0.15, edge, y + 0.15)
         via2_on(draw, x, y)
         draw.label("m2", net, (x + edge) / 2, y)
-    return layout, min(nrow.track_y(net) for net in nrow.tracks) - 0.15
+    return layout, min(rows[0].track_y(net) for net in rows[0].tracks) - 0.15
 
 
 # MDAC ARRAY
@@ -493,9 +507,9 @@ def cmfb(pin_top):
 # OTA
 # Every multi-finger device is drawn finger by finger. Two devices of equal size next to each
 # other in the netlist are a matched pair and are interdigitated ABBA, and each group of fingers
-# has a shorted dummy at both ends.
+# has a shorted dummy at both ends. The groups fill two banks of rows.
 
-def interdigitated(fets):
+def interdigitated(fets, banks=2):
     def fingers(device):
         count = int(device.get("nf") or 1)
         return [dict(device, name="%s.%d" % (device["name"], k), w=device["w"] / count)
@@ -525,8 +539,20 @@ def interdigitated(fets):
         kind = "n" if "nfet" in group[0]["model"] else "p"
         rail = "vss" if kind == "n" else "vdd"
         dummy = dict(sequence[0], name=group[0]["name"] + ".dummy", nets=[rail] * 4)
-        rows[kind] += [dummy] + sequence + [dummy]
-    return rows["n"], rows["p"]
+        rows[kind].append([dummy] + sequence + [dummy])
+
+    # groups in netlist order over the banks, by width
+    def share(groups):
+        total = sum(d["w"] + 1.3 for group in groups for d in group)
+        parts = [[] for _ in range(banks)]
+        done = 0.0
+        for group in groups:
+            size = sum(d["w"] + 1.3 for d in group)
+            parts[min(banks - 1, int((done + size / 2) / total * banks))] += group
+            done += size
+        return parts
+
+    return list(zip(share(rows["n"]), share(rows["p"])))
 
 
 def ota(pin_top):
