@@ -17,7 +17,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(os.path.join(ROOT, "doc", "layout.png"), 1200, 900)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 1400
+view.save_image(os.path.join(ROOT, "doc", "layout.png"), width, int(width * box.height() / box.width()) + 40)
 
 # generator note as a PNG text chunk ahead of IEND
 path = os.path.join(ROOT, "doc", "layout.png")
