@@ -200,31 +200,30 @@ def place_row(draw, row, devices, x0):
     return stubs, x
 
 
-def assign_tracks(row, extra, pairs):
-    # Paired nets take adjacent tracks of one common span, so that every line crossing one
-    # crosses the other too; a ground track separates the pairs.
+def assign_tracks(row, extra, near, pairs):
     spans = dict(row.reach)
-    paired = [pair for pair in pairs if all(net in spans for net in pair)]
-    if len(paired) > 1:
-        ranges = [spans[net] for pair in paired for net in pair] + [spans.get("vss", spans[paired[0][0]])]
-        spans["vss"] = (min(low for low, _ in ranges), max(high for _, high in ranges))
     for net, x in extra:
         if net in spans:
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
-    shared = [net for pair in paired for net in pair] + (["vss"] if len(paired) > 1 else [])
-    if shared:
-        low = min(spans[net][0] for net in shared)
-        high = max(spans[net][1] for net in shared)
+
+    # The near nets (summing nodes with supplies between them) take the tracks next to the row,
+    # where no other stub crosses them.
     index = 0
-    for pair in paired:
-        if index:
-            spans["vss"] = (low, high)
-            row.tracks["vss"] = index
+    for net in near:
+        if net in spans:
+            row.tracks[net] = index
             index += 1
-        for offset, net in enumerate(pair):
-            spans[net] = (low, high)
-            row.tracks[net] = index + offset
-        index += 2
+
+    # Paired nets take adjacent tracks of one common span, so that every line crossing one
+    # crosses the other too.
+    for pair in pairs:
+        if all(net in spans for net in pair):
+            low = min(spans[net][0] for net in pair)
+            high = max(spans[net][1] for net in pair)
+            for offset, net in enumerate(pair):
+                spans[net] = (low, high)
+                row.tracks[net] = index + offset
+            index += 2
 
     # left-edge packing of the other spans onto the fewest tracks
     ends = []
@@ -267,16 +266,17 @@ def via2_on(draw, x, y):
 # nearest the plate so that no tab crosses a line. A grounded third-metal strip runs down the
 # middle of every gap between the two kinds of line and on to the substrate ground.
 
-PITCH = 16.5
-SHIELD = (12.15, 12.65)
+PITCH = 19.0
+SHIELD = (14.2, 14.7)
+SPLIT = 11.54  # grounded fourth-metal line between the two lower and the two upper rows' lines
 
 
 def top_line(column_x, row):
-    return column_x + 9.54 + 0.7 * row
+    return column_x + 9.54 + 1.0 * row + (1.0 if row > 1 else 0.0)
 
 
 def bottom_line(column_x, row):
-    return column_x + 15.3 - 0.7 * row
+    return column_x + 17.5 - 0.7 * row
 
 
 def capacitor(draw, x, y, size, side):
@@ -332,6 +332,11 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
             draw.box("m2", line - 0.2, tab_y, line + 0.2, y0 - 1.3)
             ends.append((name, "bottom", line))
+    if rows > 2:
+        for c in range(1, columns - 1):
+            line = x0 + c * PITCH + SPLIT
+            draw.box("m4", line - 0.2, y0 - 1.3, line + 0.2, y0 + 2 * PITCH + 7.5)
+            ends.append(("vss", "top", line))
     for name, plate, line in ends:
         draw.square("via3" if plate == "top" else "via2", line, y0 - 1.05, 0.2)
     for c in range(-1, columns):
@@ -351,12 +356,22 @@ def in_rows(order):
 
 # Nets shared by neighbouring leaves leave on second-metal pins at one height in every leaf,
 # below the channels, and reach the leaf's side, so that leaves placed side by side join there.
-# The drops to the pins are listed from the inside out, with ground between the summing nodes
-# and the outputs.
-PIN_ORDER = ["vdd", "vcmfb", "outp", "outn", "vss", "sump", "sumn"]
+# The summing nodes' pins are lowest, apart and between supplies, and drop where their tracks
+# are; the other drops stand at the side, listed from the inside out.
+PIN_ORDER = ["outp", "outn", "vcmfb", "vss", "sump", "vdd", "sumn"]
 
 
-def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
+def free_x(x, taken):
+    x = round(x / DROP_PITCH) * DROP_PITCH
+    step = 0
+    while any(abs(x - t) < 0.8 for t in taken):
+        step += 1
+        x += DROP_PITCH * step * (-1) ** step
+    taken.append(x)
+    return x
+
+
+def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     ports, devices = devices_of(name)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -381,15 +396,25 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
             width = max(width, end)
         y = prow.y + 2 * reserve
 
-    # a row with both pairs takes a ground track between them, tied to the ground of the others
+    # supplies among the near nets shield them in every row that has them
+    signals = [net for net in near if net not in ("vdd", "vss")]
+    centres = []
     for row in rows:
-        paired = [pair for pair in pairs if all(net in row.reach for net in pair)]
-        if len(paired) > 1:
-            row.reach_to("vss", min(row.reach[net][0] for pair in paired for net in pair))
+        reached = [row.reach[net] for net in signals if net in row.reach]
+        if reached:
+            low, high = min(r[0] for r in reached), max(r[1] for r in reached)
+            centres.append((low + high) / 2)
+            for net in near:
+                if net not in signals:
+                    row.reach_to(net, low)
+                    row.reach_to(net, high)
 
-    # capacitor lines: where they land
+    # capacitor lines: where they land, the feedback capacitors' lines over the near nets
     columns = len(grid[0]) if grid else 0
-    x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
+    if centres:
+        x0 = sum(centres) / len(centres) - 2.5 * PITCH - 11.0
+    else:
+        x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
     array_lines = []
     for r, row_names in enumerate(grid):
         for c, cap in enumerate(row_names):
@@ -401,6 +426,8 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
             array_lines.append((top, top_line(cx, real_row)))
             array_lines.append((bottom, bottom_line(cx - PITCH, real_row)))
     shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)] if grid else []
+    if len(grid) > 2:
+        array_lines += [("vss", x0 + c * PITCH + SPLIT) for c in range(1, columns - 1)]
 
     # joiners for nets in more than one channel
     taken = [x for _, x in array_lines] + shields
@@ -411,27 +438,28 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
             continue
         low = min(span[0] for span in reached)
         high = max(span[1] for span in reached)
-        x = round(((low + high) / 2) / DROP_PITCH) * DROP_PITCH
-        step = 0
-        while any(abs(x - t) < 0.8 for t in taken):
-            step += 1
-            x += DROP_PITCH * step * (-1) ** step
-        taken.append(x)
-        joiners.append((net, x))
+        joiners.append((net, free_x((low + high) / 2, taken)))
 
-    # drops to the side pins
+    # drops to the side pins: the near nets' where they are, the others at the side
     pins = pins or {}
     right = max([width] + taken) + 1.0
     left = min([0.0] + taken) - 1.0
     pin_lines = {}
     for side, nets in pins.items():
-        for k, (core_net, net) in enumerate(nets):
-            x = right + k * DROP_PITCH if side == "right" else left - k * DROP_PITCH
-            pin_lines[(net, x)] = (core_net, side, pin_top - 0.8 * PIN_ORDER.index(core_net))
+        k = 0
+        for core_net, net in nets:
+            y = pin_top - 0.8 * PIN_ORDER.index(core_net)
+            if net in signals:
+                reached = [row.reach[net] for row in rows if net in row.reach]
+                x = free_x(sum(low + high for low, high in reached) / (2 * len(reached)), taken)
+            else:
+                x = right + k * DROP_PITCH if side == "right" else left - k * DROP_PITCH
+                k += 1
+            pin_lines[(net, x)] = (core_net, side, y)
 
     lines = array_lines + joiners + list(pin_lines)
     grounds = [("vss", x) for x in shields]
-    counts = [assign_tracks(row, lines + grounds, pairs) for row in rows]
+    counts = [assign_tracks(row, lines + grounds, near, pairs) for row in rows]
     y_array = rows[-1].y + 1.0 + TRACK_PITCH * counts[-1] + 3.0
     for row, row_stubs in zip(rows, stubs):
         draw_channel(draw, row, row_stubs)
@@ -474,33 +502,40 @@ def leaf(name, grid, arrange, pairs, pins=None, pin_top=0.0):
 
 
 # MDAC ARRAY
-# Common centroid: p and n sides, Cs and Cf each centred on the array's middle, dummies round.
+# Common centroid: each of p Cs, n Cs, p Cf and n Cf is symmetric about the array's middle, with
+# dummies round. Every column holds two units of one side under two of the other, so that the
+# lines of a gap change side only once, where the grounded split line runs.
 
 def mdac_array(pin_top):
     cs = lambda s, k: "xside%s.xu%d.xcs" % (s, k)
     cf = lambda s, k: "xside%s.xcf%d" % (s, k)
     core = [
         [cs("p", 1), cs("n", 1), cs("p", 2), cs("n", 2)],
-        [cs("n", 3), cf("p", 1), cf("n", 1), cs("p", 3)],
-        [cs("p", 4), cf("n", 2), cf("p", 2), cs("n", 4)],
+        [cs("p", 3), cf("n", 1), cf("p", 1), cs("n", 3)],
+        [cs("n", 4), cf("p", 2), cf("n", 2), cs("p", 4)],
         [cs("n", 5), cs("p", 5), cs("n", 6), cs("p", 6)],
     ]
     grid = [[None] * 6] + [[None] + row + [None] for row in core] + [[None] * 6]
 
+    # gating logic, p side, the switches on the summing nodes, n side mirrored
     def order(device):
         name = device["name"]
-        group = 0 if name.startswith("xsidep") else 2 if name.startswith("xsiden") else 1
-        return (group, name if group < 2 else "~" + name)
+        summing = ".xpa." in name or ".xpz." in name
+        if name.startswith("xsidep"):
+            return (2 if summing else 1, name)
+        if name.startswith("xsiden"):
+            return (3 if summing else 4, "~" + name)
+        return (0, name)
 
     right = [(net, net) for net in ("sump", "sumn", "vss", "outp", "outn", "vdd")]
-    return leaf("mdac_array", grid, in_rows(order), [("sump", "sumn"), ("outp", "outn")],
-                {"right": right}, pin_top)
+    return leaf("mdac_array", grid, in_rows(order), ["sump", "vss", "sumn", "vdd"],
+                [("outp", "outn")], {"right": right}, pin_top)
 
 
 def cmfb(pin_top):
     grid = [["xcrp", "xcsp", "xcsn", "xcrn"]]
     left = [(net, net) for net in ("vss", "outp", "outn", "vdd", "vcmfb")]
-    return leaf("cmfb", grid, in_rows(lambda device: device["name"]), [("outp", "outn")],
+    return leaf("cmfb", grid, in_rows(lambda device: device["name"]), [], [("outp", "outn")],
                 {"left": left}, pin_top)
 
 
@@ -558,7 +593,7 @@ def interdigitated(fets, banks=2):
 def ota(pin_top):
     left = [("sump", "inn"), ("sumn", "inp")] + [(net, net) for net in ("vss", "outp", "outn", "vdd")]
     right = [(net, net) for net in ("vss", "outp", "outn", "vdd", "vcmfb")]
-    return leaf("ota", [], interdigitated, [("inn", "inp"), ("outp", "outn")],
+    return leaf("ota", [], interdigitated, ["inn", "vss", "inp", "vdd"], [("outp", "outn")],
                 {"left": left, "right": right}, pin_top)
 
 
