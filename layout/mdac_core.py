@@ -434,7 +434,8 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     joiners = []
     for net in sorted({net for row in rows for net in row.reach}):
         reached = [row.reach[net] for row in rows if net in row.reach]
-        if len(reached) < 2 or any(n == net for n, _ in array_lines):
+        arriving = any(n == net for n, _ in array_lines)
+        if len(reached) < 2 and not (arriving and net not in rows[-1].reach):
             continue
         low = min(span[0] for span in reached)
         high = max(span[1] for span in reached)
@@ -464,9 +465,12 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     for row, row_stubs in zip(rows, stubs):
         draw_channel(draw, row, row_stubs)
 
-    # vertical lines
+    # vertical lines; a capacitor's line stops at the channel next to the array, and joiners
+    # take its net on to the rows below
     for net, x in lines:
         ys = [row.track_y(net) for row in rows if net in row.tracks]
+        if (net, x) in array_lines:
+            ys = [rows[-1].track_y(net)]
         top = y_array - 1.05 if (net, x) in array_lines else max(ys)
         bottom = pin_lines[(net, x)][2] if (net, x) in pin_lines else min(ys)
         drop(draw, x, bottom - 0.2, top + 0.2)
