@@ -207,10 +207,18 @@ def assign_tracks(row, extra, near, pairs):
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
 
     # The near nets (summing nodes with supplies between them) take the tracks next to the row,
-    # where no other stub crosses them.
+    # where no other stub crosses them, over one common span, so that a stub that crosses one
+    # summing node crosses the other too.
     index = 0
+    signals = [net for net in near if net in spans and net not in ("vdd", "vss")]
+    if signals:
+        low = min(spans[net][0] for net in signals)
+        high = max(spans[net][1] for net in signals)
     for net in near:
         if net in spans:
+            spans[net] = (min(low, spans[net][0]), max(high, spans[net][1])) if signals else spans[net]
+            if net in signals:
+                spans[net] = (low, high)
             row.tracks[net] = index
             index += 1
 
@@ -361,10 +369,10 @@ def in_rows(order):
 PIN_ORDER = ["outp", "outn", "vcmfb", "vss", "sump", "vdd", "sumn"]
 
 
-def free_x(x, taken):
+def free_x(x, taken, avoid=()):
     x = round(x / DROP_PITCH) * DROP_PITCH
     step = 0
-    while any(abs(x - t) < 0.8 for t in taken):
+    while any(abs(x - t) < 0.8 for t in taken) or any(abs(x - t) < 1.2 for t in avoid):
         step += 1
         x += DROP_PITCH * step * (-1) ** step
     taken.append(x)
@@ -429,8 +437,10 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     if len(grid) > 2:
         array_lines += [("vss", x0 + c * PITCH + SPLIT) for c in range(1, columns - 1)]
 
-    # joiners for nets in more than one channel
+    # joiners for nets in more than one channel; the summing nodes' keep clear of output stubs
     taken = [x for _, x in array_lines] + shields
+    outputs = {net for pair in pairs for net in pair}
+    avoid = [x for row_stubs in stubs for net, x, _ in row_stubs if net in outputs]
     joiners = []
     for net in sorted({net for row in rows for net in row.reach}):
         reached = [row.reach[net] for row in rows if net in row.reach]
@@ -439,7 +449,7 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
             continue
         low = min(span[0] for span in reached)
         high = max(span[1] for span in reached)
-        joiners.append((net, free_x((low + high) / 2, taken)))
+        joiners.append((net, free_x((low + high) / 2, taken, avoid if net in signals else ())))
 
     # drops to the side pins: the near nets' where they are, the others at the side
     pins = pins or {}
@@ -452,7 +462,7 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
             y = pin_top - 0.8 * PIN_ORDER.index(core_net)
             if net in signals:
                 reached = [row.reach[net] for row in rows if net in row.reach]
-                x = free_x(sum(low + high for low, high in reached) / (2 * len(reached)), taken)
+                x = free_x(sum(low + high for low, high in reached) / (2 * len(reached)), taken, avoid)
             else:
                 x = right + k * DROP_PITCH if side == "right" else left - k * DROP_PITCH
                 k += 1
@@ -524,7 +534,7 @@ def mdac_array(pin_top):
     # gating logic, p side, the switches on the summing nodes, n side mirrored
     def order(device):
         name = device["name"]
-        summing = ".xpa." in name or ".xpz." in name
+        summing = ".xpa." in name or ".xpz." in name or ".xpe." in name
         if name.startswith("xsidep"):
             return (2 if summing else 1, name)
         if name.startswith("xsiden"):
