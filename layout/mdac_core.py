@@ -12,7 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "m1.label": (68, 5), "m2.label": (69, 5), "m3.label": (70, 5), "m4.label": (71, 5),
+    "m1.label": (68, 5), "m2.label": (69, 5),
 }
 
 TRACK_PITCH = 0.5
@@ -27,7 +27,7 @@ def read_subckts(path):
     subckts = {}
     for match in re.finditer(r"^\.subckt\s+(.*?)^\.ends", text, re.S | re.M | re.I):
         lines = [line.split("$")[0].split() for line in match.group(1).splitlines()]
-        header = [word for word in lines[0]]
+        header = lines[0]
         ports = [word for word in header[1:] if "=" not in word]
         params = dict(word.split("=") for word in header[1:] if "=" in word)
         body = [line for line in lines[1:] if line and line[0][0].lower() == "x"]
@@ -138,7 +138,7 @@ def mosfet(draw, x, y, flip, w, l, staggered=False):
 # DEVICE ROW AND CHANNEL
 # Each row of one polarity has a channel of horizontal second-metal tracks on its outer side.
 # Every terminal drops a first-metal stub to its net's track, and vertical third-metal lines
-# join a net's tracks in the two channels and bring in the capacitor plates.
+# join a net's tracks in different channels and bring in the capacitor plates.
 
 class Row:
     def __init__(self, kind, y, flip):
@@ -215,12 +215,14 @@ def assign_tracks(row, extra, near, pairs):
         low = min(spans[net][0] for net in signals)
         high = max(spans[net][1] for net in signals)
     for net in near:
-        if net in spans:
-            spans[net] = (min(low, spans[net][0]), max(high, spans[net][1])) if signals else spans[net]
-            if net in signals:
-                spans[net] = (low, high)
-            row.tracks[net] = index
-            index += 1
+        if net not in spans:
+            continue
+        if net in signals:
+            spans[net] = (low, high)
+        elif signals:
+            spans[net] = (min(low, spans[net][0]), max(high, spans[net][1]))
+        row.tracks[net] = index
+        index += 1
 
     # Paired nets take adjacent tracks of one common span, so that every line crossing one
     # crosses the other too.
@@ -319,13 +321,12 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             tab_y = cy + 1.0 + size / 2
             for dy in (-0.3, 0.3):
                 via2_on(draw, via_x, tab_y + dy)
-            top_y = tab_y
             if dummy:
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
                             else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
-                draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, top_y - 0.2,
-                         shield_x + 0.25 * top_side, top_y + 0.2)
-                draw.square("via3", shield_x, top_y, 0.2)
+                draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, tab_y - 0.2,
+                         shield_x + 0.25 * top_side, tab_y + 0.2)
+                draw.square("via3", shield_x, tab_y, 0.2)
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
                             else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
                 draw.box("m2", via_x - 0.2 * bottom_side, tab_y - 0.45, shield_x + 0.2 * bottom_side,
@@ -333,8 +334,8 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
                 via2_on(draw, shield_x, tab_y)
                 continue
             line = top_line(cx, real_row)
-            draw.box("m4", cx + size + 0.575, top_y - 0.165, line + 0.2, top_y + 0.165)
-            draw.box("m4", line - 0.2, top_y + 0.165, line + 0.2, y0 - 1.3)
+            draw.box("m4", cx + size + 0.575, tab_y - 0.165, line + 0.2, tab_y + 0.165)
+            draw.box("m4", line - 0.2, tab_y + 0.165, line + 0.2, y0 - 1.3)
             ends.append((name, "top", line))
             line = bottom_line(cx - PITCH, real_row)
             draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
@@ -348,9 +349,7 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
     for name, plate, line in ends:
         draw.square("via3" if plate == "top" else "via2", line, y0 - 1.05, 0.2)
     for c in range(-1, columns):
-        x = x0 + c * PITCH
-        drop(draw, x + SHIELD[0] + 0.25, shield_bottom, y0 + rows * PITCH, width=0.5)
-    return ends, [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)]
+        drop(draw, x0 + c * PITCH + SHIELD[0] + 0.25, shield_bottom, y0 + rows * PITCH, width=0.5)
 
 
 # LEAF
@@ -500,7 +499,7 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
                 draw.label("m2", port, row.spans[port][0], row.track_y(port))
                 break
         else:
-            print("port without a track:", port, file=sys.stderr)
+            sys.exit("%s: port %s has no track to be labelled on" % (name, port))
     for row in rows:
         rail, y = row.rail
         draw.label("m1", rail, 1.0, y)
