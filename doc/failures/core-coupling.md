@@ -25,14 +25,18 @@ We made the following changes, in this order:
   sumn.
 - Every array column holds two units of one side under two of the other, and a grounded
   fourth-metal line separates the two groups of lines in each gap.
+- Both summing nodes take one common span, and their vertical lines keep clear of the
+  output stubs.
 
-The net figure is now 0.49 fF on the p side and 0.51 fF on the n side, so both rows are still
-missed. About 0.27 fF of each is the contact term of the side's two Cf units. Every Cs unit
+The net figure is now 0.37 fF on the p side and 0.46 fF on the n side, so both rows are still
+missed. About 0.25 fF of each is the contact term of the side's two Cf units. Every Cs unit
 carries the same term, so it leaves the gain ratio unchanged, but the row counts it. Most of
-the rest comes from the xpz switch's own source and drain wiring.
+the rest comes from the xpz switch's own source and drain wiring. Between the two sides
+(sump and the p-side top plates against sumn and the n-side top plates) 5.6 fF remain, down
+from 24 fF.
 
 The extracted leaves also load the summing nodes more than the levels estimated (5 fF each).
-In the array sump carries 52 fF and the p-side Cs top net 101 fF (59 fF and 84 fF on the n
-side), and both sit on the summing node in amplify, with 12 to 17 fF more in the OTA. The
+In the array sump carries 59 fF and the p-side Cs top net 83 fF (65 fF and 83 fF on the n
+side), and both sit on the summing node in amplify, with 14 to 17 fF more in the OTA. The
 outputs carry about 125 fF in the array, 140 fF in the OTA and 30 fF in the CMFB, against
 25 fF estimated.
