@@ -5,7 +5,7 @@ import sys
 # Parasitic coupling from each summing node to the two outputs, summed over the extracted
 # mdac_array and ota leaves. The feedback capacitors are devices, not C elements, so they are
 # left out. Magic also gives the top-plate contact of every half-unit as coupling between its
-# plates (about 0.14 fF), and that of the two Cf units is counted here, though every Cs unit
+# plates (about 0.12 fF), and that of the two Cf units is counted here, though every Cs unit
 # carries the same.
 
 UNIT = {"": 1, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}

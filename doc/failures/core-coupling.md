@@ -9,8 +9,8 @@ core_coupling`), on the extracted netlists, where no corner applies.
 The first drawing gave 9.9 fF between sump and outp. Magic extracts the fourth-metal plate
 that contacted each MIM top plate as coupling to the third-metal bottom plate underneath,
 about 4.5 fF a unit, on top of the MIM device itself. Every top plate now has one via3 at its
-edge and a narrow tab, so that term fell to about 0.14 fF a unit (0.136 fF in a one-unit
-scratch extraction). A full-width routing channel then gave 0.7 fF net a side, most of it
+edge and a narrow tab, so that term fell to 0.12 fF a unit (a one-unit scratch extraction
+outside the project, with the same contact). A full-width routing channel then gave 0.7 fF net a side, most of it
 from the output tracks being crossed by more stubs on one side than the other.
 
 We made the following changes, in this order:
@@ -29,7 +29,7 @@ We made the following changes, in this order:
   output stubs.
 
 The net figure is now 0.37 fF on the p side and 0.46 fF on the n side, so both rows are still
-missed. About 0.25 fF of each is the contact term of the side's two Cf units. Every Cs unit
+missed. About 0.24 fF of each is the contact term of the side's two Cf units. Every Cs unit
 carries the same term, so it leaves the gain ratio unchanged, but the row counts it. Most of
 the rest comes from the xpz switch's own source and drain wiring. Between the two sides
 (sump and the p-side top plates against sumn and the n-side top plates) 5.6 fF remain, down
