@@ -12,7 +12,7 @@ LAYERS = {
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44), "m2": (69, 20),
     "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-    "m1.label": (68, 5), "m2.label": (69, 5),
+    "m1.label": (68, 5), "m2.label": (69, 5), "m4.label": (71, 5),
 }
 
 TRACK_PITCH = 0.5
@@ -95,6 +95,9 @@ def contacts(width):
 # Horizontal gate. The source row faces the channel, the drain row is taken round the right
 # side and the gate contact sits on the left, so the three stubs leave towards the channel.
 
+RESET_REACH = 2.0  # extra local-interconnect run to a sum-out switch's drain stub
+
+
 def mosfet(draw, x, y, flip, w, l, staggered=False):
     def box(layer, x1, y1, x2, y2):
         draw.box(layer, x + x1, y + flip * y1, x + x2, y + flip * y2)
@@ -103,7 +106,7 @@ def mosfet(draw, x, y, flip, w, l, staggered=False):
     left, right = cols[0] - 0.085, cols[-1] + 0.085
     drain_y = 0.35 + l
     gate_y = 0.29 + l / 2
-    drain_stub = right + 0.06 + 0.14 + 0.145
+    drain_stub = right + 0.06 + 0.14 + 0.145 + (RESET_REACH if staggered else 0.0)
 
     box("diff", 0, 0, w, 0.58 + l)
     box("poly", -0.535, 0.29, w + 0.13, 0.29 + l)
@@ -115,7 +118,8 @@ def mosfet(draw, x, y, flip, w, l, staggered=False):
     box("m1", -0.515, gate_y - 0.145, -0.225, gate_y + 0.145)
 
     # A switch between a summing node and an output takes its source contacts on the left half
-    # and its drain contacts on the right, so that no contact row faces the other across the gate.
+    # and its drain contacts on the right, so that no contact row faces the other across the gate,
+    # and its drain stub stands further off on a longer local-interconnect strip.
     source_cols, drain_cols = cols, cols
     if staggered and len(cols) > 2:
         source_cols = [col for col in cols if col < w / 2 - 0.2]
@@ -131,8 +135,13 @@ def mosfet(draw, x, y, flip, w, l, staggered=False):
     # one contact to first metal for each terminal keeps source and drain metal apart
     box("mcon", source_x - 0.085, 0.06, source_x + 0.085, 0.23)
     box("mcon", drain_stub - 0.085, drain_y + 0.04, drain_stub + 0.085, drain_y + 0.21)
-    return {"pitch": drain_stub + 0.9, "top": 0.58 + l,
-            "stubs": [(-0.37, gate_y), (source_x, 0.29), (drain_stub, drain_y + 0.27)]}
+    shape = {"pitch": drain_stub + 0.9, "top": 0.58 + l,
+             "stubs": [(-0.37, gate_y), (source_x, 0.29), (drain_stub, drain_y + 0.27)]}
+
+    # a grounded first-metal stub over the whole device between the two stubs of a sum-out switch
+    if staggered:
+        shape["shield"] = ((source_x + drain_stub) / 2, 0.58 + l)
+    return shape
 
 
 # DEVICE ROW AND CHANNEL
@@ -145,6 +154,7 @@ class Row:
         self.kind, self.y, self.flip = kind, y, flip
         self.reach = {}
         self.tracks = {}
+        self.keepout = []  # sum-out switches, which no summing-node joiner passes over
 
     def reach_to(self, net, x):
         low, high = self.reach.get(net, (x, x))
@@ -170,6 +180,11 @@ def place_row(draw, row, devices, x0):
         for net, (dx, dy) in zip((gate, source, drain), shape["stubs"]):
             stubs.append((net, x + dx, row.y + row.flip * dy))
             row.reach_to(net, x + dx)
+        if "shield" in shape:
+            dx, dy = shape["shield"]
+            stubs.append(("vss", x + dx, row.y + row.flip * dy))
+            row.reach_to("vss", x + dx)
+            row.keepout += [x + 0.5 * k for k in range(int(device["w"] / 0.5) + 1)]
         if "lvt" in device["model"]:
             lvt_boxes.append((x - 0.18, x + device["w"] + 0.18, 0.58 + device["l"] + 0.18))
         top = max(top, shape["top"])
@@ -196,7 +211,7 @@ def place_row(draw, row, devices, x0):
     draw.box("m1", rail_x - 0.145, tap_y + row.flip * 0.4, rail_x + 0.145, row.y - row.flip * 0.6)
     stubs.append((rail, rail_x, row.y - row.flip * 0.6))
     row.reach_to(rail, rail_x)
-    row.rail = (rail, tap_y + row.flip * 0.25)
+    row.rail = (rail, x0 - 1.0, tap_y + row.flip * 0.25)
     return stubs, x
 
 
@@ -279,6 +294,7 @@ def via2_on(draw, x, y):
 PITCH = 19.0
 SHIELD = (14.2, 14.7)
 SPLIT = 11.54  # grounded fourth-metal line between the two lower and the two upper rows' lines
+CONTACT = 1.26  # height of the top-plate contact in the grid cell
 
 
 def top_line(column_x, row):
@@ -290,10 +306,26 @@ def bottom_line(column_x, row):
 
 
 def capacitor(draw, x, y, size, side):
-    # One top-plate contact at the edge: fourth metal over the plate adds to every unit alike,
-    # but Magic extracts it as coupling between the plates, so it is kept small.
+    # One top-plate contact at the lower corner. Magic extracts fourth metal near the plate as
+    # coupling between the plates, and from the corner the line runs past none of its own plate.
     draw.box("capm", x + 1.0, y + 1.0, x + 1.0 + size, y + 1.0 + size)
-    draw.square("via3", x + size + 0.74 if side > 0 else x + 1.26, y + 1.0 + size / 2, 0.2)
+    draw.square("via3", x + size + 0.74 if side > 0 else x + 1.26, y + CONTACT, 0.2)
+
+
+def contact_tab(draw, x, y, size, line):
+    draw.box("m4", x + size + 0.575, y + CONTACT - 0.165, line + 0.2, y + CONTACT + 0.165)
+
+
+def bottom_plate(draw, x, y, size, side):
+    # third metal widened on one side for a pair of via2
+    plate_x1 = x + 0.86 - (0.66 if side < 0 else 0)
+    plate_x2 = x + 1.14 + size + (0.66 if side > 0 else 0)
+    draw.box("m3", plate_x1, y + 0.86, plate_x2, y + 1.14 + size)
+    via_x = x + 0.45 if side < 0 else x + 1.55 + size
+    tab_y = y + 1.0 + size / 2
+    for dy in (-0.3, 0.3):
+        via2_on(draw, via_x, tab_y + dy)
+    return via_x, tab_y
 
 
 def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
@@ -312,21 +344,13 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             elif dummy and 0 < r < rows - 1:
                 top_side = bottom_side = -1 if c == 0 else +1
             capacitor(draw, cx, cy, size, top_side)
-
-            # bottom plate with its via2 on one side
-            plate_x1 = cx + 0.86 - (0.66 if bottom_side < 0 else 0)
-            plate_x2 = cx + 1.14 + size + (0.66 if bottom_side > 0 else 0)
-            draw.box("m3", plate_x1, cy + 0.86, plate_x2, cy + 1.14 + size)
-            via_x = cx + 0.45 if bottom_side < 0 else cx + 1.55 + size
-            tab_y = cy + 1.0 + size / 2
-            for dy in (-0.3, 0.3):
-                via2_on(draw, via_x, tab_y + dy)
+            via_x, tab_y = bottom_plate(draw, cx, cy, size, bottom_side)
             if dummy:
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
                             else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
-                draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, tab_y - 0.2,
-                         shield_x + 0.25 * top_side, tab_y + 0.2)
-                draw.square("via3", shield_x, tab_y, 0.2)
+                draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, cy + CONTACT - 0.2,
+                         shield_x + 0.25 * top_side, cy + CONTACT + 0.2)
+                draw.square("via3", shield_x, cy + CONTACT, 0.2)
                 shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
                             else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
                 draw.box("m2", via_x - 0.2 * bottom_side, tab_y - 0.45, shield_x + 0.2 * bottom_side,
@@ -334,8 +358,8 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
                 via2_on(draw, shield_x, tab_y)
                 continue
             line = top_line(cx, real_row)
-            draw.box("m4", cx + size + 0.575, tab_y - 0.165, line + 0.2, tab_y + 0.165)
-            draw.box("m4", line - 0.2, tab_y + 0.165, line + 0.2, y0 - 1.3)
+            contact_tab(draw, cx, cy, size, line)
+            draw.box("m4", line - 0.2, cy + CONTACT + 0.165, line + 0.2, y0 - 1.3)
             ends.append((name, "top", line))
             line = bottom_line(cx - PITCH, real_row)
             draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
@@ -378,7 +402,7 @@ def free_x(x, taken, avoid=()):
     return x
 
 
-def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
+def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     ports, devices = devices_of(name)
     layout = db.Layout()
     layout.dbu = 0.001
@@ -392,19 +416,33 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     # side; banks stack upwards with room for channels of every net of the leaf.
     reserve = 1.0 + TRACK_PITCH * (len({net for d in devices for net in d["nets"]}) + 2)
     rows, stubs, width = [], [], 0.0
+    signals = [net for net in near if net not in ("vdd", "vss")]
     y = 0.0
     for nfets, pfets in banks:
         nrow = Row("n", y, +1)
         prow = Row("p", y + height(nfets) + 0.47 + 1.8 + 0.47 + height(pfets), -1)
-        for row, fets in ((nrow, nfets), (prow, pfets)):
-            row_stubs, end = place_row(draw, row, fets, 2.0)
+
+        # Aligned rows are shifted so that their summing-node devices stand over each other. The
+        # joiners between them then cross no output stub, and the only outputs under the
+        # summing tracks are the reset switches' own, one of each side.
+        starts = [2.0, 2.0]
+        if align:
+            centres = []
+            for row, fets in ((nrow, nfets), (prow, pfets)):
+                trial = Row(row.kind, 0.0, row.flip)
+                scratch = db.Layout()
+                place_row(Drawing(scratch, scratch.create_cell("trial")), trial, fets, 0.0)
+                reached = [trial.reach[net] for net in signals if net in trial.reach]
+                centres.append((min(r[0] for r in reached) + max(r[1] for r in reached)) / 2)
+            starts = [2.0 + max(centres) - centre for centre in centres]
+        for row, fets, start in ((nrow, nfets, starts[0]), (prow, pfets, starts[1])):
+            row_stubs, end = place_row(draw, row, fets, start)
             rows.append(row)
             stubs.append(row_stubs)
             width = max(width, end)
         y = prow.y + 2 * reserve
 
     # supplies among the near nets shield them in every row that has them
-    signals = [net for net in near if net not in ("vdd", "vss")]
     centres = []
     for row in rows:
         reached = [row.reach[net] for net in signals if net in row.reach]
@@ -440,6 +478,7 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
     taken = [x for _, x in array_lines] + shields
     outputs = {net for pair in pairs for net in pair}
     avoid = [x for row_stubs in stubs for net, x, _ in row_stubs if net in outputs]
+    avoid += [x for row in rows for x in row.keepout]
     joiners = []
     for net in sorted({net for row in rows for net in row.reach}):
         reached = [row.reach[net] for row in rows if net in row.reach]
@@ -469,7 +508,10 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
 
     lines = array_lines + joiners + list(pin_lines)
     grounds = [("vss", x) for x in shields]
-    counts = [assign_tracks(row, lines + grounds, near, pairs) for row in rows]
+    # a capacitor's line reaches only the channel next to the array
+    landing = [line for line in lines if line not in array_lines]
+    counts = [assign_tracks(row, (lines if row is rows[-1] else landing) + grounds, near, pairs)
+              for row in rows]
     y_array = rows[-1].y + 1.0 + TRACK_PITCH * counts[-1] + 3.0
     for row, row_stubs in zip(rows, stubs):
         draw_channel(draw, row, row_stubs)
@@ -501,8 +543,8 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
         else:
             sys.exit("%s: port %s has no track to be labelled on" % (name, port))
     for row in rows:
-        rail, y = row.rail
-        draw.label("m1", rail, 1.0, y)
+        rail, x, y = row.rail
+        draw.label("m1", rail, x, y)
 
     # side pins
     box = draw.cell.dbbox()
@@ -512,6 +554,25 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0):
         via2_on(draw, x, y)
         draw.label("m2", net, (x + edge) / 2, y)
     return layout, min(rows[0].track_y(net) for net in rows[0].tracks) - 0.15
+
+
+# UNIT REFERENCE
+# One half-unit with its plates and contacts as the array draws them, with the contact tab of
+# the lower feedback row and no lines. Its extracted coupling between the plates is the part
+# that every unit of the array carries alike.
+
+def unit_reference():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw = Drawing(layout, layout.create_cell("mdac_unit"))
+    size = 7.0
+    capacitor(draw, 0.0, 0.0, size, +1)
+    via_x, tab_y = bottom_plate(draw, 0.0, 0.0, size, -1)
+    contact_tab(draw, 0.0, 0.0, size, top_line(0.0, 1))
+    draw.box("m2", via_x - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
+    draw.label("m4", "top", size + 0.74, CONTACT)
+    draw.label("m2", "bot", via_x, tab_y)
+    return layout
 
 
 # MDAC ARRAY
@@ -542,7 +603,7 @@ def mdac_array(pin_top):
 
     right = [(net, net) for net in ("sump", "sumn", "vss", "outp", "outn", "vdd")]
     return leaf("mdac_array", grid, in_rows(order), ["sump", "vss", "sumn", "vdd"],
-                [("outp", "outn")], {"right": right}, pin_top)
+                [("outp", "outn")], {"right": right}, pin_top, align=True)
 
 
 def cmfb(pin_top):
@@ -631,6 +692,7 @@ def main():
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, 0)))
         x += box.width()
     core.write(os.path.join(OUT, "mdac_core.gds"))
+    unit_reference().write(os.path.join(OUT, "mdac_unit.gds"))
 
 
 if __name__ == "__main__":
