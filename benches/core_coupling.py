@@ -4,9 +4,7 @@ import sys
 
 # Parasitic coupling from each summing node to the two outputs, summed over the extracted
 # mdac_array and ota leaves. The feedback capacitors are devices, not C elements, so they are
-# left out. Magic also gives the top-plate contact of every half-unit as coupling between its
-# plates (about 0.12 fF), and that of the two Cf units is counted here, though every Cs unit
-# carries the same.
+# left out.
 
 UNIT = {"": 1, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -14,7 +12,9 @@ UNIT = {"": 1, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e
 LEAVES = {
     "mdac_array": {},
     "ota": {"inn": "sump", "inp": "sumn"},
+    "mdac_unit": {},
 }
+FEEDBACK_UNITS = 2
 
 
 def value(text):
@@ -25,7 +25,7 @@ def value(text):
 
 
 def read(paths):
-    couplings = {}
+    couplings = {leaf: {} for leaf in LEAVES}
     found = set()
     for path in paths:
         leaf = None
@@ -43,7 +43,7 @@ def read(paths):
             elif leaf and keyword[0] == "c":
                 names = LEAVES[leaf]
                 pair = frozenset(names.get(net, net) for net in words[1:3])
-                couplings[pair] = couplings.get(pair, 0.0) + value(words[3])
+                couplings[leaf][pair] = couplings[leaf].get(pair, 0.0) + value(words[3])
     missing = set(LEAVES) - found
     if missing:
         sys.exit("no netlist of %s in %s" % (", ".join(sorted(missing)), " ".join(paths)))
@@ -57,8 +57,15 @@ def main():
         paths = ["build/extracted/%s.spice" % leaf for leaf in LEAVES]
     couplings = read(paths)
 
-    def c(a, b):
-        return couplings.get(frozenset((a, b)), 0.0) * 1e15
+    def c(a, b, leaves=("mdac_array", "ota")):
+        return sum(couplings[leaf].get(frozenset((a, b)), 0.0) for leaf in leaves) * 1e15
+
+    # Every Cs and Cf unit carries the same plate-to-plate term at its top-plate contact, which
+    # scales both sides of the gain ratio alike, so the Cf units' share is taken off.
+    plate = c("top", "bot", ("mdac_unit",))
+    if plate == 0:
+        sys.exit("no coupling found between the plates of mdac_unit")
+    print("unit_plate_ff = %.4f" % plate)
 
     for side, other in (("p", "n"), ("n", "p")):
         same = c("sum" + side, "out" + side)
@@ -67,7 +74,7 @@ def main():
             sys.exit("no coupling found between sum%s and the outputs" % side)
         print("sum%s_out%s_ff = %.4f" % (side, side, same))
         print("sum%s_out%s_ff = %.4f" % (side, other, cross))
-        print("coupling_%s_ff = %.4f" % (side, same - cross))
+        print("coupling_%s_ff = %.4f" % (side, same - cross - FEEDBACK_UNITS * plate))
 
 
 if __name__ == "__main__":
