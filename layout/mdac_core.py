@@ -174,6 +174,9 @@ def place_row(draw, row, devices, x0):
     lvt_boxes = []
     top = 0.0
     for device in devices:
+        if "gap" in device:
+            x += device["gap"]
+            continue
         drain, gate, source, _ = device["nets"]
         terminals = {drain[:3], source[:3]}
         shape = mosfet(draw, x, row.y, row.flip, device["w"], device["l"], terminals == {"sum", "out"})
@@ -221,9 +224,8 @@ def assign_tracks(row, extra, near, pairs):
         if net in spans:
             spans[net] = (min(spans[net][0], x), max(spans[net][1], x))
 
-    # The near nets (summing nodes with supplies between them) take the tracks next to the row,
-    # where no other stub crosses them, over one common span, so that a stub that crosses one
-    # summing node crosses the other too.
+    # The near nets (summing nodes and top plates, with supplies between them) take the tracks
+    # next to the row over one common span, so that a stub that crosses one crosses them all.
     index = 0
     signals = [net for net in near if net in spans and net not in ("vdd", "vss")]
     if signals:
@@ -575,6 +577,9 @@ def unit_reference():
     return layout
 
 
+SPACER = {"name": "spacer", "gap": 10.0, "l": 0.0}
+
+
 # MDAC ARRAY
 # Common centroid: each of p Cs, n Cs, p Cf and n Cf is symmetric about the array's middle, with
 # dummies round. Every column holds two units of one side under two of the other, so that the
@@ -601,9 +606,22 @@ def mdac_array(pin_top):
             return (3 if summing else 4, "~" + name)
         return (0, name)
 
+    # The summing-node switches get room on either side, so that the top-plate lines land over
+    # no other device's output stub.
+    def arrange(fets):
+        rows = []
+        for row in in_rows(order)(fets)[0]:
+            summing = [k for k, device in enumerate(row) if order(device)[0] in (2, 3)]
+            first, last = summing[0], summing[-1] + 1
+            rows.append(row[:first] + [SPACER] + row[first:last] + [SPACER] + row[last:])
+        return [tuple(rows)]
+
+    # The top plates join the summing nodes in amplify, so they are routed with them, away
+    # from the gate drives.
+    near = ["xsidep.top", "sump", "vss", "sumn", "xsiden.top", "vdd"]
     right = [(net, net) for net in ("sump", "sumn", "vss", "outp", "outn", "vdd")]
-    return leaf("mdac_array", grid, in_rows(order), ["sump", "vss", "sumn", "vdd"],
-                [("outp", "outn")], {"right": right}, pin_top, align=True)
+    return leaf("mdac_array", grid, arrange, near, [("outp", "outn")], {"right": right}, pin_top,
+                align=True)
 
 
 def cmfb(pin_top):
