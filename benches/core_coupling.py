@@ -3,7 +3,8 @@ import re
 import sys
 
 # Parasitic coupling from each summing node to the two outputs, summed over the extracted
-# mdac_array and ota leaves. The feedback capacitors are devices, not C elements, so they are
+# mdac_array and ota leaves. In amplify the Cs top plates are joined to the summing node, so
+# their coupling counts too. The feedback capacitors are devices, not C elements, so they are
 # left out.
 
 UNIT = {"": 1, "f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -68,13 +69,16 @@ def main():
     print("unit_plate_ff = %.4f" % plate)
 
     for side, other in (("p", "n"), ("n", "p")):
-        same = c("sum" + side, "out" + side)
-        cross = c("sum" + side, "out" + other)
-        if same == 0 or cross == 0:
-            sys.exit("no coupling found between sum%s and the outputs" % side)
-        print("sum%s_out%s_ff = %.4f" % (side, side, same))
-        print("sum%s_out%s_ff = %.4f" % (side, other, cross))
-        print("coupling_%s_ff = %.4f" % (side, same - cross - FEEDBACK_UNITS * plate))
+        net = 0.0
+        for node, name in (("sum" + side, "sum" + side), ("xside%s_top" % side, "top" + side)):
+            same = c(node, "out" + side)
+            cross = c(node, "out" + other)
+            if same == 0 or cross == 0:
+                sys.exit("no coupling found between %s and the outputs" % node)
+            print("%s_out%s_ff = %.4f" % (name, side, same))
+            print("%s_out%s_ff = %.4f" % (name, other, cross))
+            net += same - cross
+        print("coupling_%s_ff = %.4f" % (side, net - FEEDBACK_UNITS * plate))
 
 
 if __name__ == "__main__":
