@@ -2,41 +2,78 @@
 
 The coupling rows ask for at most 0.06 fF of net coupling from each summing node to the
 outputs (C(sump, outp) minus C(sump, outn), and the same for sumn), with the feedback
-capacitors left out. The figures below come from `signoff extract signoff/mdac_core.toml`
-on the three drawn leaves and the core_coupling bench (`signoff sim signoff/mdac_core.toml
-core_coupling`), on the extracted netlists, where no corner applies.
+capacitors left out. At 0.5 % per fF onto Cf this is 0.03 % of gain error. Unless a run is
+named, the figures below come from `signoff extract signoff/mdac_core.toml` on the drawn
+leaves and the core_coupling bench (`signoff sim signoff/mdac_core.toml core_coupling`), on
+the extracted netlists, where no corner applies.
+
+## First drawings
 
 The first drawing gave 9.9 fF between sump and outp. Magic extracts the fourth-metal plate
 that contacted each MIM top plate as coupling to the third-metal bottom plate underneath,
-about 4.5 fF a unit, on top of the MIM device itself. Every top plate now has one via3 at its
-edge and a narrow tab, so that term fell to 0.12 fF a unit (a one-unit scratch extraction
-outside the project, with the same contact). A full-width routing channel then gave 0.7 fF net a side, most of it
-from the output tracks being crossed by more stubs on one side than the other.
+about 4.5 fF a unit, on top of the MIM device itself. A single via3 at the plate's edge with a
+narrow tab brought that to 0.12 fF a unit. Paired output tracks of one common span, staggered
+contacts on the output reset switch (xpz), summing-node tracks next to the rows between
+supplies, and array columns of two units of one side under two of the other with a grounded
+split line then gave 0.366 fF (p) and 0.459 fF (n), against the limit of 0.06 fF.
 
-We made the following changes, in this order:
+## Plate term of the top-plate contact
 
-- The output pair takes adjacent tracks of one common span in every channel, so that a line
-  crossing one output crosses the other too.
-- The output reset switch (xpz) takes its source contacts on one half of the gate and its
-  drain contacts on the other, so that its contact rows no longer face each other.
-- The summing nodes take the tracks next to the rows, with ground and supply between them,
-  and their switches sit together under the feedback capacitors. Pairing them across the
-  whole channel had cut the net figure, but it put 132 fF on sump and 43 fF between sump and
-  sumn.
-- Every array column holds two units of one side under two of the other, and a grounded
-  fourth-metal line separates the two groups of lines in each gap.
-- Both summing nodes take one common span, and their vertical lines keep clear of the
-  output stubs.
+The fourth metal at each top-plate contact couples to the unit's own bottom plate. A
+reference half-unit (mdac_unit, drawn by the layout script with the array's own plate,
+contact and tab functions and no lines) extracts to 0.0969 fF between its plates. A scratch
+extraction outside the project of the 16 array units as drawn, with their lines left off so
+that every plate is a net of its own, gave 0.0958 to 0.0980 fF for every unit. Each value
+equals the reference drawn with the same row's tab length, so the term depends only on the
+row and nothing else in the array adds to it. It is carried by every Cs and Cf unit alike,
+scales both sides of the gain ratio together, and the bench now takes off the share of the
+two Cf units (twice the mdac_unit figure, which it prints as unit_plate_ff). The row with
+the shorter tab is taken, so the figure errs by at most 1 aF on the high side.
 
-The net figure is now 0.37 fF on the p side and 0.46 fF on the n side, so both rows are still
-missed. About 0.24 fF of each is the contact term of the side's two Cf units. Every Cs unit
-carries the same term, so it leaves the gain ratio unchanged, but the row counts it. Most of
-the rest comes from the xpz switch's own source and drain wiring. Between the two sides
-(sump and the p-side top plates against sumn and the n-side top plates) 5.6 fF remain, down
-from 24 fF.
+## Changes to the drawing
 
-The extracted leaves also load the summing nodes more than the levels estimated (5 fF each).
-In the array sump carries 59 fF and the p-side Cs top net 83 fF (65 fF and 83 fF on the n
-side), and both sit on the summing node in amplify, with 14 to 17 fF more in the OTA. The
-outputs carry about 125 fF in the array, 140 fF in the OTA and 30 fF in the CMFB, against
-25 fF estimated.
+Piece-by-piece extractions of the array leaf (a scratch copy with vias removed and every
+piece of the four nets labelled, outside the project) showed where the rest came from:
+
+- The Cf top line ran down past the lower half of its own plate. The contact now sits at the
+  plate's lower corner, so the line starts below the plate. The own-line term fell from
+  0.045 fF to 0.003 fF a side, and the plate term from 0.121 fF to 0.097 fF a unit.
+- Output stubs crossed the summing tracks in unequal numbers (three outp and four outn), and
+  each crossing adds about 0.05 fF. The two rows of the array are now shifted so that their
+  summing-node devices stand over each other, and the capacitor lines widen only the spans of
+  the channel they land in. The only output stubs under the summing tracks are then the two
+  xpz switches' own, one of each side.
+- The xpz switch's own first-metal stubs gave 0.06 to 0.10 fF a side. Its drain stub now
+  stands 2 µm further off on a longer local-interconnect strip, and a grounded first-metal
+  stub runs over the device between its two stubs. Summing-node joiners keep clear of it.
+
+## Top-plate nets
+
+In amplify the Cs top plates are joined to the summing node through xpa, so their coupling
+acts as the summing node's. The rows counted only sump and sumn. After the changes above the
+top nets added -0.044 fF (p) and -0.107 fF (n) of net coupling to the outputs, and they ran as
+ordinary tracks among the DAC gate drives: xsidep_top saw 6.5 fF to hn4 and 6.4 fF to hn2, and
+xsiden_top 5.9 fF to the bottom plate of xsiden.xu4 and 3.4 fF to peb. A gate drive that
+switches at the start of amplify moves the summing node's charge by tens of mV at the output.
+
+The top nets are now near nets too, on the tracks next to their summing nodes
+(xsidep.top, sump, vss, sumn, xsiden.top, vdd from the row outwards), and the summing-node
+switches have 10 µm of room on either side, so that the top-plate lines widen the near span
+over no other device's output stub. No gate drive or bottom plate now couples more than 1 fF
+to a top net. The bench counts each side's top net with its summing node.
+
+## Figures
+
+Figures in fF, p side / n side, from the core_coupling bench on the extracted leaves.
+
+| Drawing | Sum to own output | Sum to other output | Top plates to own output | Top plates to other output | Plate term a unit | Row figure |
+|---|---|---|---|---|---|---|
+| Commit 7ab181e | 0.772 / 0.763 | 0.406 / 0.304 | 0.559 / 0.543 | 0.582 / 0.577 | 0.121 | 0.366 / 0.459 as then defined, 0.101 / 0.184 as now |
+| Commit 3580825 | 0.536 / 0.501 | 0.293 / 0.269 | 0.515 / 0.507 | 0.559 / 0.614 | 0.097 | 0.049 / 0.038 without the top plates, 0.005 / -0.070 with them |
+| Commit dacb5f8 | 0.486 / 0.484 | 0.241 / 0.254 | 0.518 / 0.495 | 0.587 / 0.549 | 0.097 | -0.018 / -0.018 |
+
+Both rows are met. Most of what remains is the xpz devices' own diffusion and contacts,
+about 0.04 fF a side, which the top plates' slightly larger coupling to the other output
+offsets. DRC (both decks) and LVS of the three leaves and of mdac_unit pass, and the planted
+missing via is still caught by the LVS of mdac_array
+(`signoff run signoff/mdac_core.toml --only lock,drc,lvs,pex,faults`).
