@@ -577,13 +577,13 @@ def unit_reference():
     return layout
 
 
-SPACER = {"name": "spacer", "gap": 10.0, "l": 0.0}
-
-
 # MDAC ARRAY
 # Common centroid: each of p Cs, n Cs, p Cf and n Cf is symmetric about the array's middle, with
 # dummies round. Every column holds two units of one side under two of the other, so that the
 # lines of a gap change side only once, where the grounded split line runs.
+
+SPACER = {"name": "spacer", "gap": 10.0, "l": 0.0}  # room in a row, no device
+
 
 def mdac_array(pin_top):
     cs = lambda s, k: "xside%s.xu%d.xcs" % (s, k)
