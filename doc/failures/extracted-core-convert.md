@@ -1,0 +1,49 @@
+# Converter on the extracted MDAC core
+
+On the schematic, convert_video at tt reads 0.714 LSB. Before the converter's configuration
+takes the drawn leaves, one run was made on their extraction:
+
+- `signoff sim` of convert_video at tt on a scratch copy of the configuration outside the
+  project, in which mdac_array, ota and cmfb take their GDS through `[[cell]]` entries and the
+  copy of levels/mdac_core.spice has none of its five wire estimates (cwsump, cwsumn, cwoutp,
+  cwoutn, cwvcmfb). The drawing was that of commit 7ab181e.
+- `signoff sim signoff/rajcyclicradix.toml convert_video --corner tt` on the schematic,
+  started at the same moment on the same machine.
+- Three scratch reruns outside the project of the extracted run's own deck with ngspice, with
+  the extracted leaves of later drawings put in.
+
+| Run | Core | Wall time (min) | dc_error_lsb | residue_peak_v | power_mw |
+|---|---|---|---|---|---|
+| `signoff sim`, schematic | schematic, wire estimates | 9.1 | 0.714 | 0.3939 | 0.3565 |
+| `signoff sim`, scratch configuration | extracted, commit 7ab181e | 11.8 | 9.429 | 0.4281 | 0.3597 |
+| scratch deck | extracted, commit 3580825 | 11.4 | 6.013 | 0.5308 | 0.3605 |
+| scratch deck | the same, with other signals' coupling onto the top-plate and summing nets moved to ground | 11.1 | 0.714 | 0.3953 | 0.3585 |
+| scratch deck | extracted, commit dacb5f8 | 11.9 | 169.4, see below | 0.3974 | 0.3578 |
+
+The extracted run takes about 30 % longer than the schematic one.
+
+## Cause
+
+On commit 7ab181e every code was 7 to 19 above the ideal, with a bow of 9 LSB after the end
+points are taken out. The Cs top plates join the summing node in amplify, and their nets were
+routed as ordinary tracks next to the DAC gate drives and other bottom plates (up to 6.5 fF
+from one gate drive, 62 fF in all onto the two top-plate and two summing nets on commit
+3580825). A gate drive that switches at the start of amplify moves charge onto the summing
+node, and which drives switch depends on the decisions. With those couplings moved to ground
+and nothing else changed, the codes are the schematic's to within one code.
+
+## Fix and what remains
+
+The top-plate nets are now routed with their summing nodes between supplies (see the note on
+summing-node coupling). On commit dacb5f8 the coupling of other signals onto the four nets is
+37 fF in all, 11 fF onto each top-plate net, and no gate drive or bottom plate gives more
+than 1 fF. The rest is spread: gate and clock lines 4 to 5 fF a net, bottom plates 1 to 4 fF
+a net, and vcm up to 1.9 fF. Most of it is likely the top-plate lines' third-metal drops,
+which cross the bottom-plate and gate tracks of the channel next to the array.
+
+In the run on commit dacb5f8, ps rose for one clock period in the middle of the third
+conversion (10.41 to 10.63 µs), so that conversion was sampled again and its code is wrong.
+The clkgen of this branch still holds the sampling state in the held_s latch, which the
+design review (F3) found set by a single coarse time step, and the saved nodes do not show
+whether the sequencer or that latch gave the pulse. On the other seven conversions the codes
+are 0 to 2 below the ideal, 1.7 LSB after the end points are taken out.
