@@ -1,7 +1,9 @@
 CONFIG := signoff/rajcyclicradix.toml
 PYTHON ?= python3
+# the Python that has the klayout module
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl convert test logic signoff crossed clean
+.PHONY: all rtl convert test logic signoff crossed layout picture clean
 
 all: rtl
 
@@ -42,6 +44,13 @@ crossed: rtl
 	  signoff sim benches/crossed.toml comp_offset && \
 	  signoff sim benches/crossed.toml switches ) > build/crossed.log 2>&1; \
 	status=$$?; cat build/crossed.log; exit $$status
+
+# GDS of the MDAC core leaves and the assembled core, under build/gds
+layout:
+	$(LAYOUT_PYTHON) layout/mdac_core.py
+
+picture: layout
+	$(LAYOUT_PYTHON) layout/picture.py
 
 clean:
 	rm -rf build spec
