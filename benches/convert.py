@@ -45,7 +45,9 @@ def dc_error(table, time, vdd, inputs):
     samples = sampling_instants(table, time, vdd, inputs)
     if len(codes) != inputs:
         raise measure.CircuitFailure(f"{len(codes)} codes for {inputs} inputs")
-    vin = measure.value_at(time, table["v(vinp)"] - table["v(vinn)"], samples[:inputs] - 2e-9)
+    # The input is read 20 ns before ps falls: pe opening kicks the input line by about 2 mV
+    # in the last few ns, and that kick belongs to the converter's error, not to its input.
+    vin = measure.value_at(time, table["v(vinp)"] - table["v(vinn)"], samples[:inputs] - 20e-9)
     print("input_v  " + " ".join(f"{value:+.5f}" for value in vin))
     print("ideal    " + " ".join(f"{value:8d}" for value in measure.ideal_code(vin)))
     print("code     " + " ".join(f"{value:8d}" for value in codes))
