@@ -1,46 +1,54 @@
-.subckt clkgen clk samp amp res speed rst_n ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss
+.subckt clkgen samp amp res first samp_held res_held parity speed rst_n
++ ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss
 
 * INPUT BUFFERS
-xi_clk1 clk clk_n vdd vss clkgen_inv
-xi_clk2 clk_n clk_p vdd vss clkgen_inv
+* Every input is a register output of the sequencer, so each boundary starts when the
+* registered word changes. The clock itself does not enter.
 xi_samp1 samp samp_n vdd vss clkgen_inv
 xi_samp2 samp_n samp_p vdd vss clkgen_inv
 xi_amp1 amp amp_n vdd vss clkgen_inv
 xi_amp2 amp_n amp_p vdd vss clkgen_inv
 xi_res1 res res_n vdd vss clkgen_inv
 xi_res2 res_n res_p vdd vss clkgen_inv
+xi_first1 first first_n vdd vss clkgen_inv
+xi_first2 first_n first_p vdd vss clkgen_inv
+xi_held_s1 samp_held held_s_n vdd vss clkgen_inv
+xi_held_r1 res_held held_r_n vdd vss clkgen_inv
+xi_held_r2 held_r_n held_r vdd vss clkgen_inv
+xi_parity1 parity parity_n vdd vss clkgen_inv
+xi_parity2 parity_n parity_p vdd vss clkgen_inv
 xi_speed1 speed speed_n vdd vss clkgen_inv
 xi_speed2 speed_n speed_p vdd vss clkgen_inv
 xi_reset rst_n reset_p vdd vss clkgen_inv
 
-* LAST PERIOD WAS RES
-* Latch of res while clk is low, so the first period of samp can be told from the second.
-xg_last1 res_p clk_n last_set_n vdd vss clkgen_nand2
-xg_last2 res_n clk_n last_clear_n vdd vss clkgen_nand2
-xg_last3 last_set_n last_n last vdd vss clkgen_nand2
-xg_last4 last_clear_n last last_n vdd vss clkgen_nand2
+* BOUNDARY TIMER
+* timed rises a set time after first rises, chosen by speed, and ends the Cf reset.
+* Only the selected timer runs, to save the charge of the idle one.
+xg_run_video first_p speed_p run_video_n vdd vss clkgen_nand2
+xg_run_stills first_p speed_n run_stills_n vdd vss clkgen_nand2
+xt_video run_video_n done_video vdd vss clkgen_timer rl=255 cw=7 cl=4 nf=1
+xt_stills run_stills_n done_stills vdd vss clkgen_timer rl=300 cw=21 cl=4 nf=3
+xg_sel1 done_video speed_p sel_video_n vdd vss clkgen_nand2
+xg_sel2 done_stills speed_n sel_stills_n vdd vss clkgen_nand2
+xg_sel3 sel_video_n sel_stills_n timed vdd vss clkgen_nand2
+xi_timed timed timed_n vdd vss clkgen_inv
 
 * STROBE
-* pc rises once pe is seen low (or at the start of samp after res) and falls with clk or
-* when pa rises. The pab term keeps pc low at the amp to res edge, where amp is still high
-* for the sequencer's delay; a strobe there would move t1..t5 under a closed pa.
-xg_pc1 amp_p peb pab strobe_amp_n vdd vss clkgen_nand3
-xg_pc2 samp_p last strobe_samp_n vdd vss clkgen_nand2
-xg_pc3 strobe_amp_n strobe_samp_n strobe vdd vss clkgen_nand2
-xg_pc4 clk_p strobe pc_n vdd vss clkgen_nand2
+* pc rises once pe is seen low, or at once where res ends in samp (the c8 decision, pe
+* stays high), and falls with timed, before pa rises.
+xi_pe_low peb pe_low_n vdd vss clkgen_inv
+xg_pc1 samp_p held_r c8_n vdd vss clkgen_nand2
+xg_pc2 pe_low_n c8_n strobe_ready vdd vss clkgen_nand2
+xg_pc3 first_p timed_n strobe_ready pc_n vdd vss clkgen_nand3
 xi_pc pc_n pc vdd vss clkgen_inv wn=2 wp=4 nf=2
 xd_pc_late pc pc_late vdd vss clkgen_delay rl=20 cw=3 cl=2
 
 * SAMPLE AND RESAMPLE HOLD
-* Each sampling switch stays on until the strobe has been seen.
-xg_hs1 pc_late amp_p clear_s_n vdd vss clkgen_nand2
-xi_hs2 clear_s_n clear_s vdd vss clkgen_inv
-xg_hs3 clear_s held_s_n held_s vdd vss clkgen_nor2
-xg_hs4 samp_p held_s held_s_n vdd vss clkgen_nor2
-xg_hr1 pc_late reset_p clear_r_n vdd vss clkgen_nor2
-xi_hr2 clear_r_n clear_r vdd vss clkgen_inv
-xg_hr3 clear_r held_r_n held_r vdd vss clkgen_nor2
-xg_hr4 res_p held_r held_r_n vdd vss clkgen_nor2
+* A sampling switch stays on into the next period until the strobe has been seen. stop
+* covers the rest of that period, because pc_late falls only after timed has risen.
+xg_stop pc_late timed stop_n vdd vss clkgen_nor2
+xg_keep_s samp_p stop_n keep_s_n vdd vss clkgen_nor2
+xg_keep_r res_p stop_n keep_r_n vdd vss clkgen_nor2
 
 * NON-OVERLAP STRETCH
 xd_pa_late pa pa_late vdd vss clkgen_delay rl=40 cw=5 cl=2
@@ -50,24 +58,16 @@ xd_pr_late pr pr_late vdd vss clkgen_delay rl=40 cw=5 cl=2
 xg_pr_ext pr pr_late pr_ext_n vdd vss clkgen_nor2
 xi_pr_ext pr_ext_n pr_ext vdd vss clkgen_inv
 
-* RESET TIMER
-* pz ends a set time after amp rises, chosen by speed.
-* Only the selected timer runs, to save the charge of the idle one.
-xg_run_video amp_p speed_p run_video_n vdd vss clkgen_nand2
-xg_run_stills amp_p speed_n run_stills_n vdd vss clkgen_nand2
-xt_video run_video_n done_video vdd vss clkgen_timer rl=235 cw=7 cl=4 nf=1
-xt_stills run_stills_n done_stills vdd vss clkgen_timer rl=285 cw=21 cl=4 nf=3
-xg_sel1 done_video speed_p sel_video_n vdd vss clkgen_nand2
-xg_sel2 done_stills speed_n sel_stills_n vdd vss clkgen_nand2
-xg_sel3 sel_video_n sel_stills_n timed vdd vss clkgen_nand2
-
 * PHASE LOGIC
+* pz is high through the sample step and from the fall of pr, and timed ends it in amp only.
 xg_pe pa_ext amp_p pe_pre vdd vss clkgen_nor2
-xg_pr pa_ext held_r_n pr_pre vdd vss clkgen_nor2
-xg_ps pr_ext held_s_n ps_pre vdd vss clkgen_nor2
+xg_pr held_r_n pa_ext keep_r_n pr_pre vdd vss clkgen_nor3
+xg_ps held_s_n pr_ext keep_s_n ps_pre vdd vss clkgen_nor3
 xg_pz1 pr res_p pa_ext pz_block_n vdd vss clkgen_nor3
 xi_pz2 pz_block_n pz_block vdd vss clkgen_inv
-xg_pz3 timed pz_block pz_pre vdd vss clkgen_nor2
+xg_pz3 timed amp_p timed_amp_n vdd vss clkgen_nand2
+xi_pz4 timed_amp_n timed_amp vdd vss clkgen_inv
+xg_pz5 timed_amp pz_block pz_pre vdd vss clkgen_nor2
 xd_pz_late pzb pz_clear vdd vss clkgen_delay rl=30 cw=5 cl=2
 xg_pa1 amp_p timed pz_clear pa_pre_n vdd vss clkgen_nand3
 xi_pa2 pa_pre_n pa_pre vdd vss clkgen_inv
@@ -79,19 +79,13 @@ xd_pr pr_pre pr prb vdd vss clkgen_driver
 xd_pa pa_pre pa pab vdd vss clkgen_driver
 xd_pz pz_pre pz pzb vdd vss clkgen_driver
 
-* CMFB REFRESH TOGGLE
-* Toggles on clk delayed past the pe or pa fall at the same edge
-xd_clk_late clk_p tick vdd vss clkgen_delay rl=120 cw=3 cl=2
-xg_ff1 store_d hold_c store_c vdd vss clkgen_nand2
-xg_ff2 store_c tick hold_c vdd vss clkgen_nand2
-xg_ff3 hold_c tick store_d hold_d vdd vss clkgen_nand3
-xg_ff4 hold_d toggle_n store_d vdd vss clkgen_nand2
-xg_ff5 hold_c toggle_n toggle vdd vss clkgen_nand2
-xg_ff6 toggle hold_d toggle_n vdd vss clkgen_nand2
-
-* Non-overlap from the opposite phase as driven
-xg_p1 toggle_n p2_seen p1_pre vdd vss clkgen_nor2
-xg_p2 toggle p1_seen p2_pre vdd vss clkgen_nor2
+* CMFB REFRESH
+* The parity is delayed past the fall of pe or pa at the same edge, and each phase waits
+* for the other as driven.
+xd_parity parity_p tick vdd vss clkgen_delay rl=120 cw=3 cl=2
+xi_tick tick tick_n vdd vss clkgen_inv
+xg_p1 tick_n p2_seen p1_pre vdd vss clkgen_nor2
+xg_p2 tick p1_seen p2_pre vdd vss clkgen_nor2
 xi_p1_seen1 p1 p1_seen_n vdd vss clkgen_inv
 xi_p1_seen2 p1_seen_n p1_seen vdd vss clkgen_inv
 xi_p2_seen1 p2 p2_seen_n vdd vss clkgen_inv

@@ -1,6 +1,8 @@
-.subckt adc_analog vinp vinn refp refn ibias clk speed rst_n samp amp res t1 t2 t3 t4 t5 vdd vss
+.subckt adc_analog vinp vinn refp refn ibias speed rst_n samp amp res first samp_held res_held parity
++ t1 t2 t3 t4 t5 vdd vss
 xbias ibias speed vbn vbnc vbp vbpc vbref vdd vss bias
-xclkgen clk samp amp res speed rst_n ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss clkgen
+xclkgen samp amp res first samp_held res_held parity speed rst_n
++ ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss clkgen
 xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb
 + p1 p1b p2 p2b pst pstb vbn vbnc vbp vbpc vbref vdd vss mdac_core
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc t1 t2 t3 t4 t5 vdd vss subadc

@@ -7,6 +7,10 @@ module sequencer (
   output logic       samp,
   output logic       amp,
   output logic       res,
+  output logic       first,      // first period of a step, a decision ended the one before
+  output logic       samp_held,  // samp now or in the period just ended
+  output logic       res_held,   // res now or in the period just ended
+  output logic       parity,     // CMFB refresh, toggles at every edge
   output logic [9:0] code,
   output logic       done
 );
@@ -31,6 +35,31 @@ module sequencer (
       res   <= (phase_next[3:1] != 3'd0) && phase_next[0];
     end
   end
+
+  // PHASE STATE FOR CLKGEN
+  // clkgen holds no state, so the period just ended is registered here with the one that
+  // begins. Reset holds a sample period that follows no decision, so first is low in it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      first     <= 1'b0;
+      samp_held <= 1'b1;
+      res_held  <= 1'b0;
+    end else begin
+      first     <= !phase_next[0];
+      samp_held <= samp || (phase_next[3:1] == 3'd0);
+      res_held  <= res || ((phase_next[3:1] != 3'd0) && phase_next[0]);
+    end
+  end
+
+  // REFRESH PARITY
+  // The CMFB is refreshed through reset too, so this bit has no reset. Its start value does
+  // not matter, and as a 2-state bit it starts at 0 in simulation instead of staying unknown.
+  bit toggle;
+
+  always_ff @(posedge clk)
+    toggle <= !toggle;
+
+  assign parity = toggle;
 
   // DIGIT DECODE
   // Thermo is counted, not priority-encoded, so a bubble does not matter.

@@ -12,17 +12,22 @@ module tb_sequencer;
   logic       rst_n = 1'bx;
   logic [4:0] thermo = 5'bx;
   logic       samp, amp, res, done;
+  logic       first, samp_held, res_held, parity;
   logic [9:0] code;
 
   sequencer dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .thermo (thermo),
-    .samp   (samp),
-    .amp    (amp),
-    .res    (res),
-    .code   (code),
-    .done   (done)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .thermo    (thermo),
+    .samp      (samp),
+    .amp       (amp),
+    .res       (res),
+    .first     (first),
+    .samp_held (samp_held),
+    .res_held  (res_held),
+    .parity    (parity),
+    .code      (code),
+    .done      (done)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -158,28 +163,44 @@ module tb_sequencer;
 
   // OUTPUT CHECKS
   // Sampled mid-period, when every registered output is settled.
+  logic last_parity = 1'bx;
+
   always @(negedge clk) begin
     int phase;
     bit expect_done;
+    bit after_conversion;
     if (reset_seen) begin
-      if ((^{samp, amp, res, code, done}) === 1'bx) begin
+      if ((^{samp, amp, res, first, samp_held, res_held, parity, code, done}) === 1'bx) begin
         unknown_outputs++;
         if (unknown_outputs <= 5)
-          $display("UNKNOWN at %0t ns: samp %b amp %b res %b code %b done %b",
-                   $time, samp, amp, res, code, done);
+          $display("UNKNOWN at %0t ns: samp %b amp %b res %b first %b held %b%b parity %b code %b done %b",
+                   $time, samp, amp, res, first, samp_held, res_held, parity, code, done);
       end
     end
+    // parity toggles at every edge, in reset too
+    if (clocks > 1 && parity !== !last_parity)
+      fail($sformatf("parity %b after %b", parity, last_parity));
+    last_parity = parity;
     if (rst_n === 1'b0) begin
       if (samp !== 1'b1 || amp !== 1'b0 || res !== 1'b0 || done !== 1'b0)
         fail("reset does not hold the sample step");
+      if (first !== 1'b0 || samp_held !== 1'b1 || res_held !== 1'b0)
+        fail("reset does not clear the phase state");
     end else if (rst_n === 1'b1 && reset_seen) begin
       phase = edge_count % 16;
+      after_conversion = edge_count >= 16;
       if (samp !== (phase < 2))
         fail($sformatf("samp %b in phase %0d", samp, phase));
       if (amp !== (phase >= 2 && phase % 2 == 0))
         fail($sformatf("amp %b in phase %0d", amp, phase));
       if (res !== (phase >= 2 && phase % 2 == 1))
         fail($sformatf("res %b in phase %0d", res, phase));
+      if (first !== (phase % 2 == 0 && (phase != 0 || after_conversion)))
+        fail($sformatf("first %b in phase %0d", first, phase));
+      if (samp_held !== (phase <= 2))
+        fail($sformatf("samp_held %b in phase %0d", samp_held, phase));
+      if (res_held !== (phase >= 3 || (phase == 0 && after_conversion)))
+        fail($sformatf("res_held %b in phase %0d", res_held, phase));
       expect_done = (edge_count >= 17) && (phase == 1);
       if (done !== expect_done)
         fail($sformatf("done %b after %0d clocks", done, edge_count));
@@ -202,7 +223,8 @@ module tb_sequencer;
     reset_seen = 1'b1;
     code_known = 1'b0;
     #1;
-    if (samp !== 1'b1 || amp !== 1'b0 || res !== 1'b0 || done !== 1'b0)
+    if (samp !== 1'b1 || amp !== 1'b0 || res !== 1'b0 || done !== 1'b0
+        || first !== 1'b0 || samp_held !== 1'b1 || res_held !== 1'b0)
       fail("asynchronous reset did not act");
   end
 
