@@ -32,15 +32,28 @@ vrst rst_src 0 pwl(0 0 {2*tclk} 0 {2*tclk + tedge} {vdd})
 rrst rst_src rst_n 1k
 
 * SEQUENCER STAND-IN
-* The enables follow each rising clock edge by the bridge delay, one sample step and two cycles.
+* The registered word follows each rising clock edge by the bridge delay, one sample step
+* and two cycles. Before t0 the word holds the first sample period, whose decision and
+* resample hold end in the first 30 ns.
 vsamp samp_src 0 pwl(0 {vdd} {2*tclk} {vdd} {2*tclk + tedge} 0 {6*tclk - tedge} 0 {6*tclk} {vdd}) td={t0} r=0
 vamp amp_src 0 pwl(0 0 {2*tclk} 0 {2*tclk + tedge} {vdd} {3*tclk} {vdd} {3*tclk + tedge} 0
 + {4*tclk} 0 {4*tclk + tedge} {vdd} {5*tclk} {vdd} {5*tclk + tedge} 0 {6*tclk} 0) td={t0} r=0
 vres res_src 0 pwl(0 0 {3*tclk} 0 {3*tclk + tedge} {vdd} {4*tclk} {vdd} {4*tclk + tedge} 0
 + {5*tclk} 0 {5*tclk + tedge} {vdd} {6*tclk - tedge} {vdd} {6*tclk} 0) td={t0} r=0
+vfirst first_src 0 pwl(0 {vdd} {tclk} {vdd} {tclk + tedge} 0 {2*tclk} 0 {2*tclk + tedge} {vdd}
++ {3*tclk} {vdd} {3*tclk + tedge} 0 {4*tclk} 0 {4*tclk + tedge} {vdd} {5*tclk} {vdd} {5*tclk + tedge} 0
++ {6*tclk - tedge} 0 {6*tclk} {vdd}) td={t0} r=0
+vsamp_held samp_held_src 0 pwl(0 {vdd} {3*tclk} {vdd} {3*tclk + tedge} 0 {6*tclk - tedge} 0 {6*tclk} {vdd}) td={t0} r=0
+vres_held res_held_src 0 pwl(0 {vdd} {tclk} {vdd} {tclk + tedge} 0 {3*tclk} 0 {3*tclk + tedge} {vdd}
++ {6*tclk} {vdd}) td={t0} r=0
+vparity parity_src 0 pulse(0 {vdd} {tclk/2 + tlogic} {tedge} {tedge} {tclk - tedge} {2*tclk})
 rsamp samp_src samp 100
 ramp amp_src amp 100
 rres res_src res 100
+rfirst first_src first 100
+rsamp_held samp_held_src samp_held 100
+rres_held res_held_src res_held 100
+rparity parity_src parity 100
 
 * INPUTS AND FORCED DIGITS
 vdiff vd 0 pwl(0 -0.41667
@@ -99,7 +112,8 @@ rt5 t5_src t5 1k
 * DUT
 * The sub-ADC is the real load on the outputs and vcm; its decisions are not used.
 xbias ibias speed vbn vbnc vbp vbpc vbref vdd 0 bias
-xclkgen clk samp amp res speed rst_n ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd 0 clkgen
+xclkgen samp amp res first samp_held res_held parity speed rst_n
++ ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd 0 clkgen
 xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb
 + p1 p1b p2 p2b pst pstb vbn vbnc vbp vbpc vbref vdd 0 mdac_core
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc

@@ -1,108 +1,161 @@
 Phase generator
 ===============
 
-clkgen turns the sequencer's enables (samp, amp, res) into the switch phases of the MDAC, the
-strobe of the sub-ADC and the refresh phases of the CMFB. Every delay comes from kit devices:
-inverter chains, res_high_po resistors into gate capacitors, and a timer for the Cf reset whose
-length speed selects.
+clkgen turns the sequencer's registered phase state into the switch phases of the MDAC, the
+strobe of the sub-ADC and the refresh phases of the CMFB. It holds no state. It contains gates,
+delay elements (a res_high_po resistor into gate capacitance, sensed by an inverter), a timer for
+the Cf reset whose length speed selects, and the phase drivers. The clock does not enter clkgen.
 
-Operation
----------
+The sequencer registers the phase state at each rising clock edge. Its word describes the period
+that begins and the one that has just ended, so every boundary starts when that word changes, and
+no gate combines the raw clock with a word that arrives later. In simulation the bridges delay the
+word by about 2.75 ns after the clock edge, and in silicon the flip-flops take 0.3 to 1 ns. The
+whole boundary moves by that delay, and its order does not depend on it.
 
-At the end of each sampling phase pe falls first, pc strobes the comparators, ps or pr falls, pz
-holds Cf in reset for a timed interval and pa rises. At the amp to res edge pa falls before pe
-and pr rise. pc rises only at the end of a sampling phase and falls when pa rises or with the
-clock. p1 and p2 toggle once per clock period, about 5 ns after each rising clock edge and after
-pe or pa has fallen, in every step including reset, so that the CMFB refresh capacitors are
-still near every sampling instant. pst is high while rst_n is low and presets the CMFB sense
-capacitors. rst_n must stay low for at least two clocks after vdd settles.
-
-Timing
+Inputs
 ------
-
-The figures below come from block runs of clkgen in scratch decks driven through the sequencer
-in d_cosim, with 1 pF on each main phase line and 100 fF on pc, p1/p2 and pst. They were run
-outside CI and are not repeated by it. Times are in ns at half supply, from the samp to amp
-boundary.
 
 .. list-table::
    :header-rows: 1
 
-   * - Interval
+   * - Input
+     - High in
+     - In reset
+   * - samp, amp, res
+     - the step of the period that begins
+     - samp
+   * - first
+     - the first period of a step (samp after res, and every amp), whose start ends a sampling
+       phase with a decision
+     - low
+   * - samp_held
+     - periods with samp now or in the period just ended
+     - high
+   * - res_held
+     - periods with res now or in the period just ended
+     - low
+   * - parity
+     - every other period, in reset too
+     - toggles
+   * - speed
+     - video (250 kS/s)
+     -
+   * - rst_n
+     - normal operation
+     - low
+
+The outputs are unchanged: ps, pe, pr, pa, pz with their complements driven for about 1 pF each,
+and pc, p1/p2 with complements, pst/pstb for about 100 fF.
+
+Operation
+---------
+
+At the end of each sampling phase (samp or res) the order is:
+
+1. first rises, which starts the boundary timer. Where amp rises, pe falls at once.
+2. pc rises once pe is seen low. At the c8 decision, where res ends in samp, pe stays high and
+   pc rises at once.
+3. pc_late, pc delayed by about 2 ns, ends the hold of ps or pr. samp_held and res_held keep the
+   sampling switch of the period just ended on until then.
+4. pz rises once pr has fallen (after the sample step it is already high). The timer ends it in
+   amp only, because pz stays high through the whole sample step.
+5. pa rises once pz is seen low and a further delay has passed. pc falls with the timer, before pa
+   rises.
+
+At the amp to res edge amp falls and pa follows at once. pe and pr rise only when pa and its
+delayed copy (about 2.5 ns) are both low. At res to samp, ps rises when pr and its delayed copy are
+both low, and pz rises when pr has fallen.
+
+A sampling switch must stay on into the next period until the strobe has been seen. The hold ends
+at pc_late, and the timer output keeps it ended for the rest of the period, because pc_late falls
+only after the timer output has risen. samp_held and res_held do not change at the edge where a
+hold begins, so no gate sees two of its inputs cross at that edge.
+
+p1 and p2 follow parity delayed by about 5 ns, so they move after pe or pa has fallen at the same
+edge, and each waits for the other to be low as driven. parity keeps toggling through reset, so the
+CMFB is refreshed there too. pst is high while rst_n is low and presets the CMFB sense capacitors.
+rst_n must stay low for at least two clocks after vdd settles.
+
+The first cut held this state in clkgen itself, in two NOR latches for the sampling switches, a
+NAND latch for the last res period and a six-NAND toggle flip-flop for the refresh parity. Coarse
+time steps set the latches and moved the flip-flop with its inputs idle (clkgen: latches set by
+coarse time steps), so the state now lives in the sequencer's registers.
+
+Timing
+------
+
+The figures below come from ``signoff sim`` runs of the ``clkgen`` bench on the schematic. The
+bench drives clkgen through the sequencer in d_cosim and the same bridges as adc_top, with 1 pF on
+each main phase line and its complement and 100 fF on pc, p1/p2 and pst. It runs four clocks of
+reset, one conversion and three steps of the next. Times are in ns at half supply. The boundary is
+taken from the rising clock edge to the rise of pa, so it includes the bridge delay. The Cf reset
+is the time pz stays high after ps or pr has fallen.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
      - tt video
      - ss_cold video
      - ss_hot video
      - ff_hot video
      - tt stills
      - ss_cold stills
-     - ss_hot stills
      - ff_hot stills
-   * - pe fall to pc rise
-     - 0.42
-     - 0.89
-     - 0.60
-     - 0.28
-     - 0.42
-     - 0.89
-     - 0.60
-     - 0.29
-   * - pc rise to ps or pr fall
-     - 1.9
-     - 2.7
-     - 2.6
-     - 1.6
-     - 1.9
-     - 2.7
-     - 2.6
-     - 1.6
-   * - pz after ps fall
-     - 25.9
-     - 22.2
-     - 29.0
-     - 25.0
-     - 96.9
-     - 83.9
-     - 108.7
-     - 93.1
-   * - pz pulse after res
-     - 24.9
-     - 20.5
-     - 27.4
-     - 24.2
-     - 95.6
-     - 81.9
-     - 106.7
-     - 92.2
-   * - enable to pa rise
-     - 32.2
-     - 31.6
-     - 37.2
-     - 30.1
-     - 103.1
-     - 93.3
-     - 116.8
-     - 98.2
-   * - pa fall to pe and pr rise
-     - 2.9
-     - 4.0
-     - 3.9
-     - 2.5
-     - 2.9
-     - 4.0
-     - 3.9
-     - 2.5
-   * - p1/p2 toggle after the clock edge
-     - 5.6
-     - 7.4
-     - 6.3
-     - 4.8
-     - 5.6
-     - 7.5
-     - 6.3
-     - 4.8
+   * - Shortest gap in the boundary order
+     - TT_V_GAP
+     - SC_V_GAP
+     - SH_V_GAP
+     - FH_V_GAP
+     - TT_S_GAP
+     - SC_S_GAP
+     - FH_S_GAP
+   * - Clock edge to pa rise, longest
+     - TT_V_BND
+     - SC_V_BND
+     - SH_V_BND
+     - FH_V_BND
+     - TT_S_BND
+     - SC_S_BND
+     - FH_S_BND
+   * - Cf reset, shortest
+     - TT_V_PZ
+     - SC_V_PZ
+     - SH_V_PZ
+     - FH_V_PZ
+     - TT_S_PZ
+     - SC_S_PZ
+     - FH_S_PZ
+   * - pa fall to pe or pr rise
+     - TT_V_NOV
+     - SC_V_NOV
+     - SH_V_NOV
+     - FH_V_NOV
+     - TT_S_NOV
+     - SC_S_NOV
+     - FH_S_NOV
+   * - Shortest pulse on a phase line
+     - TT_V_PUL
+     - SC_V_PUL
+     - SH_V_PUL
+     - FH_V_PUL
+     - TT_S_PUL
+     - SC_S_PUL
+     - FH_S_PUL
+   * - Largest excursion outside the rails (V)
+     - TT_V_OV
+     - SC_V_OV
+     - SH_V_OV
+     - FH_V_OV
+     - TT_S_OV
+     - SC_S_OV
+     - FH_S_OV
 
-The slow and hot corner, not the cold one, gives the longest boundary (37 ns of the 40 ns
-allowed in video). In stills pa rises up to 117 ns after the enable, which takes about 17 ns
-from the 900 ns settling budget. These runs came before the strobe was gated with pab
-(doc/failures/clkgen-strobe-at-amp-end.md), which changes no interval in the table because pa is
-low until the strobe has ended.
+Every run had every phase crossing in the expected order, pst following rst_n, and p1 and p2
+swapping once in every clock period without overlap and after pe or pa had fallen.
+
+The slow and hot corner gives the longest boundary, 42 ns from the clock edge or 39 ns from the
+change of the word, and leaves 208 ns of amplify time. The 40 ns limit is set for ss_cold, where the
+boundary is 36 ns. The Cf reset is shortest at ss_cold, where the timer is shortest and the gates
+before it are slowest. Its timer is sized for 22 ns there, 2 ns above the 20 ns needed, and the
+stills timer for 85 ns against 80 ns.

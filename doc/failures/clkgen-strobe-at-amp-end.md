@@ -7,3 +7,5 @@ The comparators decided again on the stale bus while pa was still high, t3 chang
 The charge that this moved was left on Cf when pa fell.
 
 The strobe now also needs pa low (pab), so pc rises only at the end of a sampling phase and falls when pa rises or with the clock.
+
+In the stateless clkgen the strobe is enabled by first, a register of the sequencer that is low in every res period from the edge on, so pc can no longer fire at the amp to res edge and the pab term is gone.

@@ -8,3 +8,5 @@ With a maximum step of 0.1 ns the same deck gives exactly one toggle per rising 
 The NAND flip-flop was kept because it needs only one clock phase.
 Benches that check p1 and p2 toggling should limit the step to 0.1 ns around the clock edges.
 A stray toggle only swaps the two CMFB refresh phases for the rest of the run, which does not change the converter's function.
+
+The flip-flop has since been removed. The refresh parity is a register of the sequencer, and clkgen only delays it (clkgen: latches set by coarse time steps).
