@@ -35,10 +35,12 @@ xi_timed timed timed_n vdd vss clkgen_inv
 
 * STROBE
 * pc rises once pe is seen low, or at once where res ends in samp (the c8 decision, pe
-* stays high), and falls with timed, before pa rises.
-xi_pe_low peb pe_low_n vdd vss clkgen_inv
+* stays high), and falls with timed, before pa rises. pe is sensed below about 0.5 V, so
+* the top-plate switches are off before the comparators kick the bus.
+xi_pe_low pe pe_low vdd vss clkgen_inv wn=1.68 wp=0.42 $ low threshold
+xi_pe_high pe_low pe_high vdd vss clkgen_inv
 xg_pc1 samp_p held_r c8_n vdd vss clkgen_nand2
-xg_pc2 pe_low_n c8_n strobe_ready vdd vss clkgen_nand2
+xg_pc2 pe_high c8_n strobe_ready vdd vss clkgen_nand2
 xg_pc3 first_p timed_n strobe_ready pc_n vdd vss clkgen_nand3
 xi_pc pc_n pc vdd vss clkgen_inv wn=2 wp=4 nf=2
 xd_pc_late pc pc_late vdd vss clkgen_delay rl=20 cw=3 cl=2
