@@ -2,7 +2,7 @@
 + ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd vss
 
 * INPUT BUFFERS
-* Every input is a register output of the sequencer, so each boundary starts when the
+* The phase inputs are register outputs of the sequencer, so each boundary starts when the
 * registered word changes. The clock itself does not enter.
 xi_samp1 samp samp_n vdd vss clkgen_inv
 xi_samp2 samp_n samp_p vdd vss clkgen_inv

@@ -71,8 +71,8 @@ at pc_late, and the timer output keeps it ended for the rest of the period, beca
 only after the timer output has risen. samp_held and res_held do not change at the edge where a
 hold begins, so no gate sees two of its inputs cross at that edge.
 
-p1 and p2 follow parity delayed by about 5 ns, so they move after pe or pa has fallen at the same
-edge, and each waits for the other to be low as driven. parity keeps toggling through reset, so the
+p1 and p2 follow parity through a delay of a few ns, so they move after pe or pa has fallen at the
+same edge, and each waits for the other to be low as driven. parity keeps toggling through reset, so the
 CMFB is refreshed there too. pst is high while rst_n is low and presets the CMFB sense capacitors.
 rst_n must stay low for at least two clocks after vdd settles.
 
@@ -103,59 +103,63 @@ is the time pz stays high after ps or pr has fallen.
      - ss_cold stills
      - ff_hot stills
    * - Shortest gap in the boundary order
-     - TT_V_GAP
-     - SC_V_GAP
-     - SH_V_GAP
-     - FH_V_GAP
-     - TT_S_GAP
-     - SC_S_GAP
-     - FH_S_GAP
+     - 0.55
+     - 0.92
+     - 0.82
+     - 0.38
+     - 0.54
+     - 0.92
+     - 0.39
    * - Clock edge to pa rise, longest
-     - TT_V_BND
-     - SC_V_BND
-     - SH_V_BND
-     - FH_V_BND
-     - TT_S_BND
-     - SC_S_BND
-     - FH_S_BND
+     - 37.1
+     - 35.9
+     - 42.2
+     - 34.9
+     - 110.2
+     - 99.7
+     - 105.4
    * - Cf reset, shortest
-     - TT_V_PZ
-     - SC_V_PZ
-     - SH_V_PZ
-     - FH_V_PZ
-     - TT_S_PZ
-     - SC_S_PZ
-     - FH_S_PZ
+     - 26.9
+     - 22.6
+     - 29.4
+     - 26.0
+     - 99.0
+     - 85.0
+     - 95.9
    * - pa fall to pe or pr rise
-     - TT_V_NOV
-     - SC_V_NOV
-     - SH_V_NOV
-     - FH_V_NOV
-     - TT_S_NOV
-     - SC_S_NOV
-     - FH_S_NOV
+     - 2.67
+     - 3.88
+     - 3.67
+     - 2.34
+     - 2.73
+     - 3.81
+     - 2.48
    * - Shortest pulse on a phase line
-     - TT_V_PUL
-     - SC_V_PUL
-     - SH_V_PUL
-     - FH_V_PUL
-     - TT_S_PUL
-     - SC_S_PUL
-     - FH_S_PUL
+     - 26.9
+     - 22.6
+     - 29.1
+     - 26.0
+     - 99.0
+     - 85.0
+     - 95.9
    * - Largest excursion outside the rails (V)
-     - TT_V_OV
-     - SC_V_OV
-     - SH_V_OV
-     - FH_V_OV
-     - TT_S_OV
-     - SC_S_OV
-     - FH_S_OV
+     - 0.096
+     - 0.119
+     - 0.086
+     - 0.100
+     - 0.137
+     - 0.110
+     - 0.154
 
 Every run had every phase crossing in the expected order, pst following rst_n, and p1 and p2
 swapping once in every clock period without overlap and after pe or pa had fallen.
 
-The slow and hot corner gives the longest boundary, 42 ns from the clock edge or 39 ns from the
-change of the word, and leaves 208 ns of amplify time. The 40 ns limit is set for ss_cold, where the
-boundary is 36 ns. The Cf reset is shortest at ss_cold, where the timer is shortest and the gates
-before it are slowest. Its timer is sized for 22 ns there, 2 ns above the 20 ns needed, and the
-stills timer for 85 ns against 80 ns.
+The shortest pulse on any line is the Cf reset in every run. The slow and hot corner gives the
+longest boundary, 42 ns from the clock edge or 39 ns from the change of the word. pa falls 0.8 ns
+after the next change of the word, so amplify still lasts 211 ns there. The 40 ns limit is set for
+ss_cold, where the boundary is 36 ns. The Cf reset is shortest at ss_cold, where the timer is
+shortest and the gates before it are slowest. The video timer is sized for 22.6 ns there, against
+the 20 ns needed, and the stills timer for 85 ns against 80 ns.
+
+p1 and p2 start to move 3.2 to 7.2 ns after parity changes, the delay differing with the direction
+of the change, and at least 2.7 ns (ff_hot) after pe or pa has fallen at the same edge.
