@@ -53,7 +53,7 @@ Operation
 At the end of each sampling phase (samp or res) the order is:
 
 1. first rises, which starts the boundary timer. Where amp rises, pe falls at once.
-2. pc rises once pe is seen low. At the c8 decision, where res ends in samp, pe stays high and
+2. pc rises once pe is below about 0.5 V. At the c8 decision, where res ends in samp, pe stays high and
    pc rises at once.
 3. pc_late, pc delayed by about 2 ns, ends the hold of ps or pr. samp_held and res_held keep the
    sampling switch of the period just ended on until then.
@@ -69,12 +69,12 @@ both low, and pz rises when pr has fallen.
 A sampling switch must stay on into the next period until the strobe has been seen. The hold ends
 at pc_late, and the timer output keeps it ended for the rest of the period, because pc_late falls
 only after the timer output has risen. samp_held and res_held do not change at the edge where a
-hold begins, so no gate sees two of its inputs cross at that edge.
+hold begins, so each gate of the hold sees only one of its inputs move at that edge.
 
 p1 and p2 follow parity through a delay of a few ns, so they move after pe or pa has fallen at the
-same edge, and each waits for the other to be low as driven. parity keeps toggling through reset, so the
-CMFB is refreshed there too. pst is high while rst_n is low and presets the CMFB sense capacitors.
-rst_n must stay low for at least two clocks after vdd settles.
+same edge, and each waits for the other to be low as driven. parity keeps toggling through reset,
+so the CMFB is refreshed there too. pst is high while rst_n is low and presets the CMFB sense
+capacitors. rst_n must stay low for at least two clocks after vdd settles.
 
 The first cut held this state in clkgen itself, in two NOR latches for the sampling switches, a
 NAND latch for the last res period and a six-NAND toggle flip-flop for the refresh parity. Coarse
