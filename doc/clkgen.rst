@@ -154,7 +154,8 @@ is the time pz stays high after ps or pr has fallen.
 Every run had every phase crossing in the expected order, pst following rst_n, and p1 and p2
 swapping once in every clock period without overlap and after pe or pa had fallen.
 
-The shortest pulse on any line is the Cf reset in every run. The slow and hot corner gives the
+The shortest pulse on any line is the Cf reset in every run. When pc starts to rise (10 % of the
+supply), pe has fallen to 0.42 V at ff_hot, 0.24 V at tt and 0.06 V at ss_cold in video. The slow and hot corner gives the
 longest boundary, 42 ns from the clock edge or 39 ns from the change of the word. pa falls 0.8 ns
 after the next change of the word, so amplify still lasts 211 ns there. The 40 ns limit is set for
 ss_cold, where the boundary is 36 ns. The Cf reset is shortest at ss_cold, where the timer is
