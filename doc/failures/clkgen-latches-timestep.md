@@ -20,7 +20,7 @@ A bistable node in transistor timing logic has a second state for the solver to 
 | the same deck cut to three conversions, in a scratch configuration outside the project, schematic | klu, trtol 1 | 32 169 306 | 0.000 (three inputs) |
 
 The three codes at trtol 1 are those of the first three conversions at xtrtol = 7.
-The last input lies at the centre of code 991, so code 992 is half an LSB off, and the run before the strobe waited for pe below 0.5 V read 991 there.
+The last input lies at the centre of code 991, so code 992 is half an LSB off. An earlier run of the same case, made before the strobe waited for pe below 0.5 V, read 991 there.
 
 The clkgen bench (`clkgen`, see the Timing section of the phase generator note) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
 
