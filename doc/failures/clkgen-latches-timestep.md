@@ -22,7 +22,7 @@ A bistable node in transistor timing logic has a second state for the solver to 
 The three codes at trtol 1 are those of the first three conversions at xtrtol = 7.
 The last input lies at the centre of code 991, so code 992 is half an LSB off. An earlier run of the same case, made before the strobe waited for pe below 0.5 V, read 991 there.
 
-The clkgen bench (`clkgen`, see the Timing section of the phase generator note) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
+The clkgen bench (`clkgen`, figures in Phase generator, Timing) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
 
 The first cut of the stateless clkgen kept the old timers and gave a Cf reset of 20.1 ns at ss_cold in video in the clkgen bench, 0.1 ns above the 20 ns needed, because the timer starts with the boundary and pz rises only once pr has fallen, about 6 ns later at ss_cold.
-The video timer resistor was lengthened from 235 to 255 um and the stills one from 285 to 300 um, which gives 22.2 ns at ss_cold in video.
+The video timer resistor was lengthened from 235 to 255 um and the stills one from 285 to 300 um, which gives 22.6 ns at ss_cold in video in the final design.
