@@ -20,12 +20,12 @@ A bistable node in transistor timing logic has a second state for the solver to 
 | the same deck cut to three conversions, in a scratch configuration outside the project, schematic | klu, trtol 1 | 32 169 306 | 0.000 (three inputs) |
 
 The three codes at trtol 1 are those of the first three conversions at xtrtol = 7.
-
-The same deck at tt, run alone in a scratch configuration with the project's options (klu, xtrtol = 7), read codes 32 168 306 443 580 717 854 992 for inputs at the centres of codes 32 to 991 and printed dc_error_lsb = 2.000.
-Of that, 1 LSB comes from the first input, which convert.py reads 2 ns before ps falls.
-That instant now lies 0.2 ns after pe falls, inside a 2 mV disturbance of the input line, so the script read -0.75042 V for an input of -0.74922 V and took code 31 as ideal.
-Against the inputs as set, the error after the end-point line is 1.14 LSB.
 The last input lies at the centre of code 991, so code 992 is half an LSB off. An earlier run of the same case, made before the strobe waited for pe below 0.5 V, read 991 there.
+
+The same deck at tt, run alone in a scratch configuration with the project's options (klu, xtrtol = 7), read codes 32 168 306 443 580 717 854 992 for the same inputs and printed dc_error_lsb = 2.000.
+convert.py reads each input 2 ns before ps falls, which is now while pe is falling, inside a 2 mV disturbance of the input line.
+It read -0.75042 V for an input of -0.74922 V there and took code 31 as the ideal one.
+Against the inputs as set, the error after the end-point line is 1.14 LSB at tt and 0.86 LSB at ss_cold.
 
 The clkgen bench (`clkgen`, figures in Phase generator, Timing) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
 
