@@ -26,6 +26,8 @@ The same deck at tt, run alone in a scratch configuration with the project's opt
 convert.py reads each input 2 ns before ps falls, which is now while pe is falling, inside a 2 mV disturbance of the input line.
 It read -0.75042 V for an input of -0.74922 V there and took code 31 as the ideal one.
 Against the inputs as set, the error after the end-point line is 1.14 LSB at tt and 0.86 LSB at ss_cold.
+The tree of commit e0531ba, with the latched clkgen, read 31 168 306 443 580 718 854 992 at tt in the same scratch configuration (0.714 as printed).
+At ss_cold with the input common mode at 0.88 V the stateless clkgen read 32 169 306 443 580 717 854 992 (0.857, scratch configuration with the project's options).
 
 The clkgen bench (`clkgen`, figures in Phase generator, Timing) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
 
