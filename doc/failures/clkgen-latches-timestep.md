@@ -28,6 +28,7 @@ It read -0.75042 V for an input of -0.74922 V there and took code 31 as the idea
 Against the inputs as set, the error after the end-point line is 1.14 LSB at tt and 0.86 LSB at ss_cold.
 The tree of commit e0531ba, with the latched clkgen, read 31 168 306 443 580 718 854 992 at tt in the same scratch configuration (0.714 as printed).
 At ss_cold with the input common mode at 0.88 V the stateless clkgen read 32 169 306 443 580 717 854 992 (0.857, scratch configuration with the project's options).
+In the same scratch configuration the stateless clkgen read 0.429 LSB at ff_hot and 1.000 LSB at ss_hot, and the startup bench (`signoff sim`) read a first error of 0 LSB at tt and ss_cold in both modes.
 
 The clkgen bench (`clkgen`, figures in Phase generator, Timing) had every phase crossing in order and p1 and p2 swapping once in every clock period at tt, ss_cold, ss_hot and ff_hot in video and at tt, ss_cold and ff_hot in stills.
 
