@@ -24,8 +24,6 @@ vrefn refn_src 0 0.5
 rrefn refn_src refn 20
 ibias_src vdd_src ibias 10u
 rbias_src vdd_src ibias 10meg
-vclk clk_src 0 pulse(0 {vdd} {tclk/2 - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
-rclk clk_src clk 50
 vspeed speed_src 0 {video*vdd}
 rspeed speed_src speed 1k
 vrst rst_src 0 pwl(0 0 {2*tclk} 0 {2*tclk + tedge} {vdd})
