@@ -10,10 +10,13 @@ import measure
 HOLD_OHMS = "1e12"
 COMPARED = ["outp", "outn", "sump", "sumn", "vcmfb_x", "vcm"]
 TOLERANCE_V = 5e-3
+SMALL_RESIDUE_V = 0.1       # input that leaves a residue of -0.1 V with c = +1
+SWING_INPUT_V = 0.4         # residue of +0.8 V, outputs at vcm +- 0.4 V
+RESET_BEFORE_S = 5e-9       # the reset state is read this long before pz falls, with p2 high
 
-# MDAC core held in amplify
+# MDAC core held in amplify or in the Cf reset
 # The connections of mdac_core are written out here so that probes sit at the leaf ports:
-# outp_x and outn_x are the OTA's outputs, vcmfb_x is the CMFB's output.
+# outp_x and outn_x are the OTA's outputs, vcmfb_x is the CMFB's output, vdd_ota its supply pin.
 CIRCUIT = """
 .param video={video}
 .param tclk={{video > 0.5 ? 250n : 1u}}
@@ -21,7 +24,7 @@ CIRCUIT = """
 .param tamp={{8*tclk}}
 .param tfreeze={{16*tclk}}
 .param vcmin=0.9
-.param vin=0.1
+.param vin={vin}
 
 vsupply vdd_src 0 {{vdd}}
 rsupply vdd_src vdd 0.5
@@ -48,7 +51,8 @@ vt5 t5 0 0
 
 xbias ibias speed vbn vbnc vbp vbpc vbref vdd 0 bias
 xarray vinp vinn sump sumn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb vdd 0 mdac_array
-xota sumn sump outp_x outn_x vcmfb vbn vbnc vbp vbpc vdd 0 ota
+vsupply_ota vdd vdd_ota dc 0
+xota sumn sump outp_x outn_x vcmfb vbn vbnc vbp vbpc vdd_ota 0 ota
 xcmfb outp outn vcm vbref vcmfb_x p1 p1b p2 p2b pst pstb vdd 0 cmfb
 xladder refp refn tap1 tap2 vcm tap4 tap5 0 ladder
 xmux vinp vinn outp outn ps psb pr prb cmpp cmpn vdd 0 cmp_mux
@@ -118,6 +122,26 @@ vp2 p2 0 {vdd}
 vp2b p2b 0 0
 """
 
+# the Cf reset as it stands at the end of the sample step: pz high, pa low, p2 high
+RESET_PHASES = """
+vps ps 0 {vdd}
+vpsb psb 0 0
+vpe pe 0 {vdd}
+vpeb peb 0 0
+vpz pz 0 {vdd}
+vpzb pzb 0 0
+vpr pr 0 0
+vprb prb 0 {vdd}
+vpa pa 0 0
+vpab pab 0 {vdd}
+vpst pst 0 0
+vpstb pstb 0 {vdd}
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+"""
+
 
 def run(folder, name, text):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -130,7 +154,12 @@ def run(folder, name, text):
         raise measure.MeasureError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
 
 
-def settle(folder, video):
+def circuit(video, vin, phases):
+    return CIRCUIT.format(video=video, vin=vin, phases=phases)
+
+
+def settle(folder, video, vin, name):
+    """Final amplify values of the settling transient, and the values in the Cf reset before pa rises."""
     nodes = " ".join(f"v({node})" for node in COMPARED)
     control = f"""
 .tran 1n {{24*tclk}} 0 5n
@@ -138,20 +167,23 @@ def settle(folder, video):
 set wr_singlescale
 set wr_vecnames
 run
-wrdata settle.txt {nodes}
+wrdata {name}.txt {nodes}
 .endc
 """
-    run(folder, "settle", CIRCUIT.format(video=video, phases=TRANSIENT_PHASES) + control)
-    table = measure.read_table(folder / "settle.txt", [f"v({node})" for node in COMPARED])
+    run(folder, name, circuit(video, vin, TRANSIENT_PHASES) + control)
+    table = measure.read_table(folder / f"{name}.txt", [f"v({node})" for node in COMPARED])
     final = {node: float(table[f"v({node})"][-1]) for node in COMPARED}
+    clock = 250e-9 if video > 0.5 else 1e-6
+    before = 8 * clock - RESET_BEFORE_S
+    reset = {node: float(measure.value_at(table["time"], table[f"v({node})"], before)) for node in COMPARED}
     late = table["time"] > 0.9 * table["time"][-1]
     drift = max(float(np.ptp(table[f"v({node})"][late])) for node in ("outp", "outn"))
     if drift > TOLERANCE_V:
         raise measure.CircuitFailure(f"outputs still move {1e3 * drift:.2f} mV at the end of the amplify transient")
-    return final
+    return final, reset
 
 
-def holds(values):
+def holds(values, held=("sump", "sumn", "vcmfb_x")):
     """DC servos that put the capacitor-only nodes where the transient left them.
 
     Switch leakage ties the summing nodes to others through gigaohms, so a plain 1 TOhm hold from a fixed
@@ -162,6 +194,8 @@ def holds(values):
     """
     lines = ["bsense_cm sense_cm 0 v={(v(outp) + v(outn))/2}"]
     for node, sensed, sign in (("sump", "sump", 1), ("sumn", "sumn", 1), ("vcmfb_x", "sense_cm", -1)):
+        if node not in held:
+            continue
         target = (values["outp"] + values["outn"]) / 2 if node == "vcmfb_x" else values[node]
         source, sink = (node, "0") if sign > 0 else ("0", node)
         lines += [f"rhold_{node} {sensed} servo_{node} {HOLD_OHMS}",
@@ -171,25 +205,34 @@ def holds(values):
     return "\n".join(lines)
 
 
-def operating_point(folder, video, target):
+def operating_point(folder, video, vin, phases, held, name):
+    """Operating point with the holds, checked against the transient; returns the OTA supply current."""
     nodes = " ".join(f"v({node})" for node in COMPARED)
-    control = f"\n.control\nop\nprint {nodes}\n.endc\n"
-    run(folder, "op", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(target) + control)
-    text = (folder / "op.log").read_text()
+    control = f"\n.control\nop\nprint {nodes} i(vsupply_ota)\n.endc\n"
+    run(folder, name, circuit(video, vin, phases) + held + control)
+    text = (folder / f"{name}.log").read_text()
     found = {}
     for node in COMPARED:
         match = re.search(rf"(?m)^v\({re.escape(node)}\)\s*=\s*(\S+)", text)
         if not match:
             raise measure.MeasureError(f"the operating point printed no v({node})")
         found[node] = float(match[1])
+    current = re.search(r"(?m)^i\(vsupply_ota\)\s*=\s*(\S+)", text)
+    if not current:
+        raise measure.MeasureError("the operating point printed no OTA supply current")
+    return found, float(current[1])
+
+
+def check_shift(found, target, figure=None):
     worst = max(COMPARED, key=lambda node: abs(found[node] - target[node]))
     moved = abs(found[worst] - target[worst])
-    print(f"op_shift_mv = {1e3 * moved:.3f}")
+    if figure:
+        print(f"{figure} = {1e3 * moved:.3f}")
     if moved > TOLERANCE_V:
         raise measure.CircuitFailure(f"the operating point moves v({worst}) by {1e3 * moved:.1f} mV from the transient")
 
 
-def loop(folder, video, target, injection, names):
+def loop(folder, video, vin, phases, held, injection, names, tag=""):
     """Two AC runs of the double injection; returns frequency and the columns asked for."""
     results = []
     for index, (volts, amps) in enumerate(injection):
@@ -205,8 +248,9 @@ wrdata ac{index}.txt {' '.join(names[index])}
 """
         if index:
             control = control.replace(f".param {volts}=1 {amps}=0", f".param {volts}=0 {amps}=1")
-        run(folder, f"ac_{injection[0][0]}_{index}", CIRCUIT.format(video=video, phases=HELD_PHASES) + holds(target) + control)
-        results.append(read_complex(folder / f"ac{index}.txt", names[index]))
+        control = control.replace(f"ac{index}.txt", f"ac{tag}{index}.txt")
+        run(folder, f"ac{tag}_{injection[0][0]}_{index}", circuit(video, vin, phases) + held + control)
+        results.append(read_complex(folder / f"ac{tag}{index}.txt", names[index]))
     return results
 
 
@@ -233,32 +277,64 @@ def margin(name, frequency, gain):
         print(f"{name} not measured: {failure}")
 
 
+def differential(folder, video, vin, phases, held, tag):
+    """Double injection at the OTA outputs; returns frequency, loop gain and the OTA's own differential gain."""
+    (frequency, (vx, vy, xn, sum_p, sum_n)), (_, (current,)) = loop(
+        folder, video, vin, phases, held, [("dm_volts", "dm_amps"), ("dm_volts", "dm_amps")],
+        [["v(outp_x)", "v(outp)", "v(outn_x)", "v(sump)", "v(sumn)"], ["i(vprobe_p)"]], tag)
+    return frequency, measure.loop_gain(vx, vy, -current), (vx - xn) / (sum_n - sum_p)
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     video = float(os.environ.get("SIGNOFF_VIDEO", "1"))
-    target = settle(folder, video)
-    operating_point(folder, video, target)
+    target, reset = settle(folder, video, SMALL_RESIDUE_V, "settle")
+    amplify = holds(target)
+    found, current = operating_point(folder, video, SMALL_RESIDUE_V, HELD_PHASES, amplify, "op")
+    check_shift(found, target, "op_shift_mv")
+    print(f"ota_current_ua = {1e6 * current:.2f}")
+    print(f"out_cm_mv = {1e3 * ((target['outp'] + target['outn']) / 2 - target['vcm']):.2f}")
 
     # DIFFERENTIAL LOOP
-    (frequency, (vx, vy, sum_p, sum_n)), (_, (current,)) = loop(
-        folder, video, target, [("dm_volts", "dm_amps"), ("dm_volts", "dm_amps")],
-        [["v(outp_x)", "v(outp)", "v(sump)", "v(sumn)"], ["i(vprobe_p)"]])
-    differential = measure.loop_gain(vx, vy, -current)
-    open_loop = 2 * vx / (sum_n - sum_p)
+    frequency, loop_dm, open_loop = differential(folder, video, SMALL_RESIDUE_V, HELD_PHASES, amplify, "")
 
     # COMMON-MODE LOOP
     (frequency_cm, (cx, cy)), (_, (ccurrent,)) = loop(
-        folder, video, target, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
+        folder, video, SMALL_RESIDUE_V, HELD_PHASES, amplify, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
         [["v(vcmfb_x)", "v(vcmfb)"], ["i(vprobe_cm)"]])
     common = measure.loop_gain(cx, cy, -ccurrent)
 
     # the 1 TOhm holds load Cf below a few hertz, so the loop gains are read at 10 Hz
     low = int(np.searchsorted(frequency, 10.0))
-    print(f"loop_gain_dm_db = {measure.gain_db(differential[low]):.2f}")
+    print(f"loop_gain_dm_db = {measure.gain_db(loop_dm[low]):.2f}")
     print(f"loop_gain_cm_db = {measure.gain_db(common[low]):.2f}")
     print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
-    margin("pm_dm_deg", frequency, differential)
+    margin("pm_dm_deg", frequency, loop_dm)
     margin("pm_cm_deg", frequency_cm, common)
+
+    # CF RESET
+    # pz closes the OTA on itself, so only the CMFB output needs its servo.
+    try:
+        held = holds(reset, held=("vcmfb_x",))
+        found, _ = operating_point(folder, video, SMALL_RESIDUE_V, RESET_PHASES, held, "op_reset")
+        check_shift(found, reset)
+        frequency, loop_reset, _ = differential(folder, video, SMALL_RESIDUE_V, RESET_PHASES, held, "_reset")
+        margin("pm_reset_deg", frequency, loop_reset)
+    except measure.CircuitFailure as failure:
+        print(f"pm_reset_deg not measured: {failure}")
+
+    # GAIN AT FULL SWING
+    try:
+        swing, _ = settle(folder, video, SWING_INPUT_V, "settle_swing")
+        held = holds(swing)
+        found, _ = operating_point(folder, video, SWING_INPUT_V, HELD_PHASES, held, "op_swing")
+        check_shift(found, swing)
+        print(f"swing_outp_v = {swing['outp']:.3f}")
+        print(f"swing_outn_v = {swing['outn']:.3f}")
+        _, _, open_swing = differential(folder, video, SWING_INPUT_V, HELD_PHASES, held, "_swing")
+        print(f"gain_swing_db = {measure.gain_db(open_swing[0]):.2f}")
+    except measure.CircuitFailure as failure:
+        print(f"gain_swing_db not measured: {failure}")
 
 
 if __name__ == "__main__":

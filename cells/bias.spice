@@ -18,15 +18,16 @@ xmb3 vbpc switched vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 
 
 * VBP CASCODED DIODE
 xpa1 srca vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
-xpa2 vbp vbpc srca vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the OTA current density
+xpa2 vbp vbpc srca vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * VBPC LOW-VOLTAGE CASCODE BIAS
-* The triode pair sets the folding source Vds near 0.27 V. Its length triples in stills
-* because the current drops by four.
-xpb3 srcm vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xpb1, shorted in video
-xpb1 srcb vbpc srcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
+* The triode pair sets the folding source Vds at 0.14 to 0.20 V, which leaves the boosted PMOS
+* cascode 0.13 V at 1.62 V and 1.3 V out. Its length triples in stills because the
+* current drops by four.
+xpb3 srcm vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xpb1, shorted in video
+xpb1 srcb vbpc srcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow for triode
 xpbs srcm speedb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, a few mV drop
-xpb2 vbpc vbpc srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the OTA current density
+xpb2 vbpc vbpc srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * NMOS LINES FED FROM VBP
 xpc1 srcc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
@@ -37,15 +38,15 @@ xpe1 srce vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 xpe2 vbn vbpc srce vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
 
 * VBNC LOW-VOLTAGE CASCODE BIAS
-* Same scheme as vbpc, sink Vds near 0.28 V.
-xnc3 sinkm vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xnc1, shorted in video
-xnc1 sinkc vbnc sinkm vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
+* Same scheme as vbpc, sink Vds near 0.24 V.
+xnc3 sinkm vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xnc1, shorted in video
+xnc1 sinkc vbnc sinkm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
 xncs sinkm speed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, a few mV drop
-xnc2 vbnc vbnc sinkc vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode at the OTA current density
+xnc2 vbnc vbnc sinkc vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two fingers of the OTA NMOS cascode
 
 * VBREF SINK REPLICA
-xnd2 vbref vbnc sinkd vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ matched to xnc2
-xnd1 sinkd vbref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ one OTA sink finger
+xnd2 vbref vbnc sinkd vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to xnc2
+xnd1 sinkd vbref vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one OTA sink finger
 
 * VBN
 xne1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one OTA tail finger

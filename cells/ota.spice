@@ -4,21 +4,55 @@
 * INPUT PAIR
 xm1 foldn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ low Vt keeps the tail in saturation, L=0.5 keeps beta near 0.22
 xm2 foldp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ matched to xm1
-xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 16 fingers of the vbn diode
+xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ 10 fingers of the vbn diode
 
 * FOLDING SOURCES
-xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 $ 14 fingers of the vbp replica, L=1 for ro
-xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=1 nf=14 ad=10.15 as=11.6 pd=74.06 ps=84.64 $ matched to xm3
+* Each side carries 1.3 times the whole tail, so neither cascode cuts off while the pair slews.
+xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=1 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06 $ 13 fingers of the vbp replica
+xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=1 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06 $ matched to xm3
 
 * CASCODES
-xm5 outp vbpc foldp vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ wide for low Vdsat at 1.3 V out, standard Vt for gm*ro
-xm6 outn vbpc foldn vdd sky130_fd_pr__pfet_01v8 w=60 l=1 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ matched to xm5
-xm7 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ wide for low Vdsat at 0.5 V out, L=2 for gm*ro
-xm8 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ matched to xm7
+xm5 outp gatep foldp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ wide for low Vdsat at 1.3 V out, L=0.5 as the booster supplies the gain
+xm6 outn gaten foldn vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ matched to xm5
+xm7 outp vbnc sinkp vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ L=4 keeps gm*ro high at 0.5 V out
+xm8 outn vbnc sinkn vss sky130_fd_pr__nfet_01v8 w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2 $ matched to xm7
 
 * COMMON-MODE SINKS
 * vcmfb sits at vbref when the output common mode is at vcm.
-xm9 sinkp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ 6 fingers of the vbref replica, L=2 for ro
-xm10 sinkn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=15 l=2 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32 $ matched to xm9
+xm9 sinkp vcmfb vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 8 fingers of the vbref replica
+xm10 sinkn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ matched to xm9
+
+* FOLD REFERENCE
+* foldr copies the folding source replica of the bias cell, so the boosted folding nodes
+* sit at the Vds that the vbp diode was set up with.
+xr1 foldr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xr2 vss vbpc foldr vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2 in bias
+xr3 vdd foldr shiftr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, matched to xbp1
+xr4 shiftr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
+
+* PMOS CASCODE BOOSTERS
+* At 1.62 V and 1.3 V out the folding source and cascode share about 0.32 V, too little
+* for plain cascodes, so each booster holds its folding node at foldr. Source followers
+* shift both inputs down by one Vgs to give the NMOS pair headroom.
+xbp1 vdd foldp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps the pair tail saturated
+xbp2 shiftp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
+xbp3 loadp shiftr tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=4 for booster gain at the same gm
+xbp4 gatep shiftp tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
+xbp5 tailp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two vbn fingers
+xbp6 loadp loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=4 for booster gain
+xbp7 gatep loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
+xbn1 vdd foldn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp1
+xbn2 shiftn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp2
+xbn3 loadn shiftr tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
+xbn4 gaten shiftn tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
+xbn5 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xbp5
+xbn6 loadn loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
+xbn7 gaten loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
+
+* OUTPUT LOAD
+* With pz closed the OTA drives little more than its own outputs. The extra load keeps the
+* reset-state crossover below the folding node and booster poles.
+xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF
+xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matched to xcl1
 
 .ends
