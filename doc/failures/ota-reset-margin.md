@@ -1,0 +1,17 @@
+# Cf reset margin of the OTA
+
+In the Cf reset (pz high, pa open) the OTA is closed on itself and drives little more than its own outputs, so its crossover lies near the pole of the folding node. With 40 uA of tail and 35 uA in each folding source the cascodes carried only 15 uA, and ota_loop gave 36 deg at tt in video. The folding current was also only 0.9 of the tail, so one cascode cut off whenever the pair slewed.
+
+The fix, measured step by step with ota_loop at tt in video (schematic, runs outside CI):
+
+| Change | Reset margin (deg) | Gain at ±0.4 V per side (dB) |
+|---|---|---|
+| plain cascodes, tail 40 uA, folding 35 uA | 36 | 74.5 |
+| tail 25 uA, sinks 22.5 uA | 55 | 70.4 |
+| the same with 100 fF on each output | 62 | 70.4 |
+| boosted PMOS cascodes, 100 fF on each output | 47 | 75.9 |
+| boosted, L = 4 NMOS side and boosters, 0.45 pF on each output | 64 | 86.8 |
+
+A lower tail lowers the crossover, and a larger share of folding current in the cascodes raises the folding node pole. The boosters brought the margin back down to 46 to 48 deg, so the output load went up to 0.45 pF a side. Making the folding fingers 1.5 times wider instead cost a degree, because the folding node gained capacitance.
+
+The folding sources now have 13 unit fingers against 10 in the tail. In operating points of the OTA and its bias at every corner in both modes the folding current is 1.30 to 1.36 times the tail.
