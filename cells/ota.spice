@@ -50,9 +50,9 @@ xbn6 loadn loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd
 xbn7 gaten loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
 
 * OUTPUT LOAD
-* With pz closed the OTA drives little more than its own outputs. The extra load keeps the
-* reset-state crossover below the folding node and booster poles.
-xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF
-xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ matched to xcl1
+* With pz closed the OTA drives little more than its own outputs. A small load lowers the
+* reset-state crossover, and a larger one would slow the slew back from the last residue.
+xcl1 outp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF
+xcl2 outn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ matched to xcl1
 
 .ends

@@ -14,4 +14,4 @@ The fix, measured step by step with ota_loop at tt in video (schematic, runs out
 
 A lower tail lowers the crossover, and a larger share of folding current in the cascodes raises the folding node pole. The boosters brought the margin back down to 46 to 48 deg, so the output load went up to 0.45 pF a side. Making the folding fingers 1.5 times wider instead cost a degree, because the folding node gained capacitance.
 
-The folding sources now have 13 unit fingers against 10 in the tail. In operating points of the OTA and its bias at every corner in both modes the folding current is 1.30 to 1.36 times the tail.
+The folding sources now have 13 unit fingers against 10 in the tail. In operating points of the OTA and its bias alone, with both inputs at 0.9 V, the folding current is 1.30 to 1.35 times the tail at every corner in both modes.
