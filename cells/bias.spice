@@ -21,8 +21,8 @@ xpa1 srca vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 xpa2 vbp vbpc srca vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * VBPC LOW-VOLTAGE CASCODE BIAS
-* The triode pair sets the folding source Vds at 0.14 to 0.20 V, which leaves the boosted PMOS
-* cascode 0.13 V at 1.62 V and 1.3 V out. Its length triples in stills because the
+* The triode pair sets the folding source Vds at 0.16 to 0.20 V, which leaves the boosted PMOS
+* cascode about 0.12 V at 1.62 V and 1.3 V out. Its length triples in stills because the
 * current drops by four.
 xpb3 srcm vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xpb1, shorted in video
 xpb1 srcb vbpc srcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow for triode
@@ -38,7 +38,7 @@ xpe1 srce vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 xpe2 vbn vbpc srce vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
 
 * VBNC LOW-VOLTAGE CASCODE BIAS
-* Same scheme as vbpc, sink Vds near 0.24 V.
+* Same scheme as vbpc, sink Vds 0.23 to 0.30 V.
 xnc3 sinkm vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xnc1, shorted in video
 xnc1 sinkc vbnc sinkm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
 xncs sinkm speed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, a few mV drop
