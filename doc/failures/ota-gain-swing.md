@@ -19,7 +19,7 @@ The boosters are back, on a loop that now has margin in the reset, and the NMOS 
 |---|---|---|
 | tt | 88.4 / 89.8 | 85.9 / 88.0 |
 | ss_cold | 88.5 / 89.1 | 85.9 / 87.8 |
-| ss_hot | 89.5 / 90.5 | 80.6 / 86.0 |
+| ss_hot | 89.5 / 90.5 | 80.5 / 85.9 |
 | ff_hot | 86.8 / 89.4 | 83.4 / 86.7 |
 
 The figures are from `signoff sim` runs of ota_loop on the schematic (gain_db and gain_swing_db). The weakest point is ss_hot in video, where the boosted PMOS cascode has 0.12 V at 1.31 V out.
