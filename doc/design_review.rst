@@ -140,3 +140,100 @@ Second review
      - clkgen takes speed and rst_n and gives pst to cmfb. rst_n must stay low for at least two
        clocks after vdd settles.
      - ``startup`` releases rst_n two clocks after vdd settles.
+
+Review of the first cut
+-----------------------
+
+The first cut converted at every corner on the schematic. It was then read and simulated by
+reviewers outside the project, in block and converter runs of their own, and the plan was
+revised. Their findings, the fixes taken and what now covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At 1.62 V with the outputs at 1.30 and 0.50 V the PMOS cascode is in triode at ss_hot,
+       so the OTA gives 41 dB at ±0.4 V a side and the mdac gain reads 2.9817.
+     - high
+     - Gain-boosted PMOS cascodes held at a replica of the folding node, L = 4 NMOS cascodes
+       and sinks, folding sources at 0.14 to 0.20 V.
+     - Project row ``ota_gain_swing`` (79 dB at ±0.4 V a side, every corner, both modes) and
+       ``mdac_gain``.
+   * - F2
+     - In the Cf reset (pz high, pa open) the OTA closes on itself with 35 to 39° of margin,
+       and the first boosted OTA rang there. The folding current was 0.9 of the tail.
+     - high
+     - Tail cut to 25 µA, folding sources at 1.3 times the tail, L = 4 boosters, 50 fF on each
+       output.
+     - Project row ``ota_reset_pm`` (45° at every corner, both modes).
+   * - F3
+     - At xtrtol = 7 one 2.4 ns step set two NOR latches of clkgen with their set inputs at 0 V,
+       and the input was sampled twice (112.5 LSB).
+     - high
+     - clkgen holds no state. The sequencer registers first, samp_held, res_held and the
+       refresh parity at each clock edge.
+     - ``clkgen`` bench rows, ``logic_bench``, ``convert_cm_window``. The failing case read the
+       same codes at trtol 1 (Phase generator).
+   * - F4
+     - The CMFB toggle flip-flop changed state with its clock steady.
+     - medium
+     - The refresh parity is a register of the sequencer.
+     - Project row ``clkgen_refresh`` (one p1/p2 swap in every period).
+   * - F5
+     - A stateless clkgen that gates the raw clock with a word arriving later replays the
+       previous boundary after each edge.
+     - high
+     - The clock no longer enters clkgen. Each boundary starts from the change of the
+       registered word.
+     - Project rows ``clkgen_order`` and ``clkgen_order_gap``.
+   * - F6
+     - The mdac deck needed 24 Newton iterations a time point, and a stills run took over an
+       hour.
+     - high
+     - The cause was two groups of behavioural sources on PWL nodes. The deck now drives its
+       inputs and thermometer lines from PWL sources.
+     - Run times of ``mdac`` in the README.
+   * - F7
+     - A one-cell extracted core shows only its ports, so ota_loop can no longer break its
+       loops.
+     - high
+     - The core is drawn as three abutting leaves.
+     - ``core_ota_pm_dm`` and ``ota_loop`` on the extracted leaves.
+   * - F8
+     - Finite gain at 76 dB, settling and coupling add to 0.12 %, over the 0.10 % budget.
+     - medium
+     - OTA of at least 79 dB at swing at every corner.
+     - ``ota_gain_swing``, ``mdac_gain``.
+   * - F9
+     - A lowered output common mode moves the residue decisions off the ladder's 0.90 V.
+     - medium
+     - The output common mode stays within 11 mV of vcm at every corner, so the existing
+       comp_cm_window points at 0.88 and 0.92 V bound it.
+     - ``ota_loop`` prints ``out_cm_mv``.
+   * - F10
+     - On a fresh Python ``make test`` stops at a missing pytest, and ``make convert`` prints no
+       codes.
+     - medium
+     - ``make test`` installs requirements.txt, and ``make convert`` prints the code table.
+     - ``.ci/run`` in a fresh clone with an empty HOME.
+   * - F11
+     - The CMFB fault swapped two nets, which the bias-point guard stops, so pm_cm never moved.
+     - medium
+     - No single wiring slip turns this common-mode loop positive with the outputs still
+       linear, since every node that the CMFB can reach moves the outputs the same way. The
+       fault exchanges vcmfb and vbref on the sense capacitors and refresh switches, so the
+       refresh corrects with the wrong sign. The outputs run to 1.76 V, the operating point
+       still matches the transient, and with no common-mode loop gain left ``ota_pm_cm`` has
+       no figure and fails.
+     - The ``cmfb_polarity`` fault.
+   * - F12
+     - The latch of the last res period only worked because the bridges delay res by 2.5 ns.
+     - medium
+     - Removed with F3.
+     - As F3.
