@@ -17,6 +17,10 @@ LEAVES = {
 }
 FEEDBACK_UNITS = 2
 
+# nets of the array that hold still through a conversion; every other net is an aggressor
+QUIET = {"vss", "vdd", "VSUBS", "vcm", "refp", "refn", "outp", "outn",
+         "sump", "sumn", "xsidep_top", "xsiden_top"}
+
 
 def value(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)[a-zA-Z]*", text)
@@ -79,6 +83,25 @@ def main():
             print("%s_out%s_ff = %.4f" % (name, other, cross))
             net += same - cross
         print("coupling_%s_ff = %.4f" % (side, net - FEEDBACK_UNITS * plate))
+
+    # Switching nets onto each summing node and its top plates. A phase, gate drive or bottom
+    # plate that moves in amplify puts its edge times this capacitance onto the summing node.
+    for side in ("p", "n"):
+        victims = ("sum" + side, "xside%s_top" % side)
+        aggressors = {}
+        for pair, farads in couplings["mdac_array"].items():
+            others = pair - set(victims)
+            if len(pair) == 2 and len(others) == 1 and not others & QUIET:
+                (other,) = others
+                aggressors[other] = aggressors.get(other, 0.0) + farads * 1e15
+        if not aggressors:
+            sys.exit("no switching net found next to %s" % " or ".join(victims))
+        largest = max(aggressors, key=aggressors.get)
+        print("aggressor_%s_ff = %.4f" % (side, sum(aggressors.values())))
+        print("aggressor_%s_largest_ff = %.4f" % (side, aggressors[largest]))
+        print("# largest on %s: %s" % (side, ", ".join(
+            "%s %.3f" % (net, aggressors[net]) for net in sorted(aggressors, key=aggressors.get,
+                                                                 reverse=True)[:6])))
 
 
 if __name__ == "__main__":

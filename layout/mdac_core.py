@@ -330,7 +330,7 @@ def bottom_plate(draw, x, y, size, side):
     return via_x, tab_y
 
 
-def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
+def draw_array(draw, grid, sizes, x0, y0, shield_bottom, landed=()):
     rows, columns = len(grid), len(grid[0])
     ends = []
     for r in range(rows):
@@ -373,6 +373,8 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom):
             draw.box("m4", line - 0.2, y0 - 1.3, line + 0.2, y0 + 2 * PITCH + 7.5)
             ends.append(("vss", "top", line))
     for name, plate, line in ends:
+        if any(abs(line - x) < 0.01 for x in landed):
+            continue
         draw.square("via3" if plate == "top" else "via2", line, y0 - 1.05, 0.2)
     for c in range(-1, columns):
         drop(draw, x0 + c * PITCH + SHIELD[0] + 0.25, shield_bottom, y0 + rows * PITCH, width=0.5)
@@ -394,14 +396,47 @@ def in_rows(order):
 PIN_ORDER = ["outp", "outn", "vcmfb", "vss", "sump", "vdd", "sumn"]
 
 
-def free_x(x, taken, avoid=()):
+# Third-metal room taken by a line, as (left, right) about its x. A shielded line is a
+# grounded strip with the fourth-metal line above it and, beside it, the landing stack.
+PLAIN = ((-0.2, 0.2),)
+SHIELDED = ((-0.5, 0.5), (0.9, 1.5))
+LANDING = 1.2  # offset of a shielded line's landing stack from its strip
+
+
+def free_x(x, taken, avoid=(), shape=PLAIN):
+    def clashes(x):
+        boxes = [(x + low, x + high) for low, high in shape]
+        points = [x] + ([x + LANDING] if shape is SHIELDED else [])
+        return (any(low - 0.4 < right and left < high + 0.4 for low, high in boxes
+                    for left, right in taken)
+                or any(abs(point - t) < 1.2 for point in points for t in avoid))
+
     x = round(x / DROP_PITCH) * DROP_PITCH
     step = 0
-    while any(abs(x - t) < 0.8 for t in taken) or any(abs(x - t) < 1.2 for t in avoid):
+    while clashes(x):
         step += 1
         x += DROP_PITCH * step * (-1) ** step
-    taken.append(x)
+    taken += [(x + low, x + high) for low, high in shape]
     return x
+
+
+def landing_stack(draw, x, y):
+    draw.square("via3", x, y, 0.2)
+    draw.box("m3", x - 0.3, y - 0.21, x + 0.3, y + 0.21)  # minimum area
+    via2_on(draw, x, y)
+
+
+def shielded_line(draw, x, landings, grounds, y_low, y_high):
+    # The fourth-metal line runs over a grounded third-metal strip from end to end, and steps
+    # aside on fourth metal to land on each of its tracks, so that no track below sees it.
+    draw.box("m3", x - 0.5, y_low - 0.2, x + 0.5, y_high + 0.2)
+    for y in grounds:
+        via2_on(draw, x, y)
+    ys = [y for y, _ in landings]
+    draw.box("m4", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+    for y, reach in landings:
+        draw.box("m4", x - 0.2, y - 0.2, x + reach + 0.2, y + 0.2)
+        landing_stack(draw, x + reach, y)
 
 
 def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
@@ -476,8 +511,20 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     if len(grid) > 2:
         array_lines += [("vss", x0 + c * PITCH + SPLIT) for c in range(1, columns - 1)]
 
+    # The top-plate and feedback lines of a column come down on fourth metal over one grounded
+    # third-metal plate, which joins the column's shield line and covers every track of the
+    # channel but the near ones.
+    landed = [(net, x) for net, x in array_lines if net in signals]
+    bands = [(x0 + c * PITCH + 9.0, x0 + c * PITCH + SHIELD[1]) for c in range(1, columns - 1)
+             if landed]
+
     # joiners for nets in more than one channel; the summing nodes' keep clear of output stubs
-    taken = [x for _, x in array_lines] + shields
+    # Shielded lines end at the near tracks, below the plates and the bottom-plate lines, so
+    # they give way only to what reaches down to those tracks.
+    taken = [(x - 0.2, x + 0.2) for net, x in array_lines if net in signals or net == "vss"]
+    taken += [(x - 0.25, x + 0.25) for x in shields]
+    plain = taken + bands + [(x - 0.2, x + 0.2) for net, x in array_lines
+                             if net not in signals and net != "vss"]
     outputs = {net for pair in pairs for net in pair}
     avoid = [x for row_stubs in stubs for net, x, _ in row_stubs if net in outputs]
     avoid += [x for row in rows for x in row.keepout]
@@ -489,12 +536,18 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
             continue
         low = min(span[0] for span in reached)
         high = max(span[1] for span in reached)
-        joiners.append((net, free_x((low + high) / 2, taken, avoid if net in signals else ())))
+        if net in signals:
+            x = free_x((low + high) / 2, taken, avoid, SHIELDED)
+            plain += taken[-2:]
+        else:
+            x = free_x((low + high) / 2, plain)
+            taken += plain[-1:]
+        joiners.append((net, x))
 
     # drops to the side pins: the near nets' where they are, the others at the side
     pins = pins or {}
-    right = max([width] + taken) + 1.0
-    left = min([0.0] + taken) - 1.0
+    right = max([width] + [high for _, high in plain]) + 1.0
+    left = min([0.0] + [low for low, _ in plain]) - 1.0
     pin_lines = {}
     for side, nets in pins.items():
         k = 0
@@ -502,17 +555,21 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
             y = pin_top - 0.8 * PIN_ORDER.index(core_net)
             if net in signals:
                 reached = [row.reach[net] for row in rows if net in row.reach]
-                x = free_x(sum(low + high for low, high in reached) / (2 * len(reached)), taken, avoid)
+                x = free_x(sum(low + high for low, high in reached) / (2 * len(reached)), taken, avoid,
+                           SHIELDED)
+                plain += taken[-2:]
             else:
                 x = right + k * DROP_PITCH if side == "right" else left - k * DROP_PITCH
                 k += 1
             pin_lines[(net, x)] = (core_net, side, y)
 
     lines = array_lines + joiners + list(pin_lines)
-    grounds = [("vss", x) for x in shields]
+    shielded = [(net, x) for net, x in lines if net in signals and (net, x) not in array_lines]
+    grounds = [("vss", x) for x in shields] + [("vss", x) for _, x in shielded]
     # a capacitor's line reaches only the channel next to the array
-    landing = [line for line in lines if line not in array_lines]
-    counts = [assign_tracks(row, (lines if row is rows[-1] else landing) + grounds, near, pairs)
+    reaching = [(net, x + LANDING) if (net, x) in shielded else (net, x) for net, x in lines]
+    landing = [line for line, drawn in zip(reaching, lines) if drawn not in array_lines]
+    counts = [assign_tracks(row, (reaching if row is rows[-1] else landing) + grounds, near, pairs)
               for row in rows]
     y_array = rows[-1].y + 1.0 + TRACK_PITCH * counts[-1] + 3.0
     for row, row_stubs in zip(rows, stubs):
@@ -522,6 +579,18 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     # take its net on to the rows below
     for net, x in lines:
         ys = [row.track_y(net) for row in rows if net in row.tracks]
+        if (net, x) in landed:
+            y = rows[-1].track_y(net)
+            draw.box("m4", x - 0.2, y - 0.2, x + 0.2, y_array - 1.1)
+            landing_stack(draw, x, y)
+            continue
+        if (net, x) in shielded:
+            ends = ys + [pin_lines[(net, x)][2]] if (net, x) in pin_lines else ys
+            ends_reached = [row for row in rows if net in row.tracks]
+            vss = [row.track_y("vss") for row in ends_reached if "vss" in row.tracks]
+            low, high = min(ends + vss), max(ends + vss)
+            shielded_line(draw, x, [(y, LANDING) for y in ends], vss, low, high)
+            continue
         if (net, x) in array_lines:
             ys = [rows[-1].track_y(net)]
         top = y_array - 1.05 if (net, x) in array_lines else max(ys)
@@ -530,7 +599,12 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
         for y in ys:
             via2_on(draw, x, y)
     if grid:
-        draw_array(draw, grid, sizes, x0, y_array, rows[0].track_y("vss") - 0.25)
+        draw_array(draw, grid, sizes, x0, y_array, rows[0].track_y("vss") - 0.25,
+                   [x for _, x in landed])
+        for low, high in bands:
+            last = max(rows[-1].tracks[net] for net in near if net in rows[-1].tracks)
+            edge = rows[-1].y - rows[-1].flip * (1.0 + TRACK_PITCH * last + 0.15)
+            draw.box("m3", low, edge, high, y_array - 0.5)
     for x in shields:
         for row in rows:
             if "vss" in row.tracks:
@@ -552,6 +626,8 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     box = draw.cell.dbbox()
     for (net, x), (core_net, side, y) in pin_lines.items():
         edge = box.right + 0.5 if side == "right" else box.left - 0.5
+        if (net, x) in shielded:
+            x += LANDING
         draw.box("m2", x + (0.2 if side == "left" else -0.2), y - 0.15, edge, y + 0.15)
         via2_on(draw, x, y)
         draw.label("m2", net, (x + edge) / 2, y)
