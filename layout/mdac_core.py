@@ -296,6 +296,12 @@ def via2_on(draw, x, y):
 PITCH = 19.0
 SHIELD = (14.2, 14.7)
 SPLIT = 11.54  # grounded fourth-metal line between the two lower and the two upper rows' lines
+
+
+def grid_pitch(sizes):
+    # a grid of larger plates keeps the gaps and their lines, shifted by the extra size
+    shift = max(list(sizes.values()) + [7.0]) - 7.0
+    return PITCH + shift, shift
 CONTACT = 1.26  # height of the top-plate contact in the grid cell
 
 
@@ -332,12 +338,13 @@ def bottom_plate(draw, x, y, size, side):
 
 def draw_array(draw, grid, sizes, x0, y0, shield_bottom, landed=()):
     rows, columns = len(grid), len(grid[0])
+    pitch, shift = grid_pitch(sizes)
     ends = []
     for r in range(rows):
         for c in range(columns):
             name = grid[r][c]
             size = sizes.get(name, 7.0)
-            cx, cy = x0 + c * PITCH, y0 + r * PITCH
+            cx, cy = x0 + c * pitch, y0 + r * pitch
             dummy = name is None
             real_row = r - 1 if rows > 2 else r
             top_side, bottom_side = +1, -1
@@ -348,36 +355,37 @@ def draw_array(draw, grid, sizes, x0, y0, shield_bottom, landed=()):
             capacitor(draw, cx, cy, size, top_side)
             via_x, tab_y = bottom_plate(draw, cx, cy, size, bottom_side)
             if dummy:
-                shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
-                            else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
+                shield_x = (cx + shift + (SHIELD[0] + SHIELD[1]) / 2 if top_side > 0
+                            else cx - pitch + shift + (SHIELD[0] + SHIELD[1]) / 2)
                 draw.box("m4", cx + size + 0.54 if top_side > 0 else cx + 1.46, cy + CONTACT - 0.2,
                          shield_x + 0.25 * top_side, cy + CONTACT + 0.2)
                 draw.square("via3", shield_x, cy + CONTACT, 0.2)
-                shield_x = (cx + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
-                            else cx - PITCH + (SHIELD[0] + SHIELD[1]) / 2)
+                shield_x = (cx + shift + (SHIELD[0] + SHIELD[1]) / 2 if bottom_side > 0
+                            else cx - pitch + shift + (SHIELD[0] + SHIELD[1]) / 2)
                 draw.box("m2", via_x - 0.2 * bottom_side, tab_y - 0.45, shield_x + 0.2 * bottom_side,
                          tab_y + 0.45)
                 via2_on(draw, shield_x, tab_y)
                 continue
-            line = top_line(cx, real_row)
+            line = top_line(cx + shift, real_row)
             contact_tab(draw, cx, cy, size, line)
             draw.box("m4", line - 0.2, cy + CONTACT + 0.165, line + 0.2, y0 - 1.3)
             ends.append((name, "top", line))
-            line = bottom_line(cx - PITCH, real_row)
+            line = bottom_line(cx - pitch + shift, real_row)
             draw.box("m2", line - 0.2, tab_y - 0.45, via_x + 0.2, tab_y + 0.45)
             draw.box("m2", line - 0.2, tab_y, line + 0.2, y0 - 1.3)
             ends.append((name, "bottom", line))
     if rows > 2:
         for c in range(1, columns - 1):
-            line = x0 + c * PITCH + SPLIT
-            draw.box("m4", line - 0.2, y0 - 1.3, line + 0.2, y0 + 2 * PITCH + 7.5)
+            line = x0 + c * pitch + shift + SPLIT
+            draw.box("m4", line - 0.2, y0 - 1.3, line + 0.2, y0 + 2 * pitch + 7.5)
             ends.append(("vss", "top", line))
     for name, plate, line in ends:
         if any(abs(line - x) < 0.01 for x in landed):
             continue
         draw.square("via3" if plate == "top" else "via2", line, y0 - 1.05, 0.2)
     for c in range(-1, columns):
-        drop(draw, x0 + c * PITCH + SHIELD[0] + 0.25, shield_bottom, y0 + rows * PITCH, width=0.5)
+        drop(draw, x0 + c * pitch + shift + SHIELD[0] + 0.25, shield_bottom, y0 + rows * pitch,
+             width=0.5)
 
 
 # LEAF
@@ -493,29 +501,31 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
 
     # capacitor lines: where they land, the feedback capacitors' lines over the near nets
     columns = len(grid[0]) if grid else 0
+    pitch, shift = grid_pitch(sizes)
     if centres:
-        x0 = sum(centres) / len(centres) - 2.5 * PITCH - 11.0
+        x0 = sum(centres) / len(centres) - columns * pitch / 2 - 1.5
     else:
-        x0 = max(2.0, (width - columns * PITCH) / 2 + 4.0)
+        x0 = max(2.0, (width - columns * pitch) / 2 + 4.0)
     array_lines = []
     for r, row_names in enumerate(grid):
         for c, cap in enumerate(row_names):
             if cap is None:
                 continue
-            cx = x0 + c * PITCH
+            cx = x0 + c * pitch + shift
             real_row = r - 1 if len(grid) > 2 else r
             top, bottom = caps[cap]["nets"]
             array_lines.append((top, top_line(cx, real_row)))
-            array_lines.append((bottom, bottom_line(cx - PITCH, real_row)))
-    shields = [x0 + c * PITCH + SHIELD[0] + 0.25 for c in range(-1, columns)] if grid else []
+            array_lines.append((bottom, bottom_line(cx - pitch, real_row)))
+    shields = [x0 + c * pitch + shift + SHIELD[0] + 0.25 for c in range(-1, columns)] if grid else []
     if len(grid) > 2:
-        array_lines += [("vss", x0 + c * PITCH + SPLIT) for c in range(1, columns - 1)]
+        array_lines += [("vss", x0 + c * pitch + shift + SPLIT) for c in range(1, columns - 1)]
 
     # The top-plate and feedback lines of a column come down on fourth metal over one grounded
     # third-metal plate, which joins the column's shield line and covers every track of the
     # channel but the near ones.
     landed = [(net, x) for net, x in array_lines if net in signals]
-    bands = [(x0 + c * PITCH + 9.0, x0 + c * PITCH + SHIELD[1]) for c in range(1, columns - 1)
+    bands = [(x0 + c * pitch + shift + 9.0, x0 + c * pitch + shift + SHIELD[1])
+             for c in range(1, columns - 1)
              if landed]
 
     # joiners for nets in more than one channel; the summing nodes' keep clear of output stubs
@@ -761,8 +771,10 @@ def interdigitated(fets, banks=2):
 def ota(pin_top):
     left = [("sump", "inn"), ("sumn", "inp")] + [(net, net) for net in ("vss", "outp", "outn", "vdd")]
     right = [(net, net) for net in ("vss", "outp", "outn", "vdd", "vcmfb")]
-    return leaf("ota", [], interdigitated, ["inn", "vss", "inp", "vdd"], [("outp", "outn")],
-                {"left": left, "right": right}, pin_top)
+    # load capacitors, if any, as one row of plates over the second bank
+    loads = [device["name"] for device in devices_of("ota")[1] if "cap_mim" in device["model"]]
+    return leaf("ota", [loads] if loads else [], interdigitated, ["inn", "vss", "inp", "vdd"],
+                [("outp", "outn")], {"left": left, "right": right}, pin_top)
 
 
 def main():
