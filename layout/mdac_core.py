@@ -407,8 +407,8 @@ PIN_ORDER = ["outp", "outn", "vcmfb", "vss", "sump", "vdd", "sumn"]
 # Third-metal room taken by a line, as (left, right) about its x. A shielded line is a
 # grounded strip with the fourth-metal line above it and, beside it, the landing stack.
 PLAIN = ((-0.2, 0.2),)
-SHIELDED = ((-0.5, 0.5), (0.9, 1.5))
-LANDING = 1.2  # offset of a shielded line's landing stack from its strip
+SHIELDED = ((-0.6, 0.6), (1.0, 1.6))
+LANDING = 1.3  # offset of a shielded line's landing stack from its strip
 
 
 def free_x(x, taken, avoid=(), shape=PLAIN):
@@ -437,7 +437,7 @@ def landing_stack(draw, x, y):
 def shielded_line(draw, x, landings, grounds, y_low, y_high):
     # The fourth-metal line runs over a grounded third-metal strip from end to end, and steps
     # aside on fourth metal to land on each of its tracks, so that no track below sees it.
-    draw.box("m3", x - 0.5, y_low - 0.2, x + 0.5, y_high + 0.2)
+    draw.box("m3", x - 0.6, y_low - 0.2, x + 0.6, y_high + 0.2)
     for y in grounds:
         via2_on(draw, x, y)
     ys = [y for y, _ in landings]
@@ -636,9 +636,18 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     box = draw.cell.dbbox()
     for (net, x), (core_net, side, y) in pin_lines.items():
         edge = box.right + 0.5 if side == "right" else box.left - 0.5
+        start = x
         if (net, x) in shielded:
             x += LANDING
-        draw.box("m2", x + (0.2 if side == "left" else -0.2), y - 0.15, edge, y + 0.15)
+            start = x
+
+        # The supply pins run on past the summing-node pins, which would otherwise see the
+        # channel's far tracks across the open space below it.
+        inner = [line for line in shielded if line in pin_lines and pin_lines[line][1] == side]
+        if net in ("vss", "vdd") and inner:
+            xs = [line[1] for line in inner]
+            start = min(xs) - 1.0 if side == "right" else max(xs) + LANDING + 1.0
+        draw.box("m2", start + (0.2 if side == "left" else -0.2), y - 0.15, edge, y + 0.15)
         via2_on(draw, x, y)
         draw.label("m2", net, (x + edge) / 2, y)
     return layout, min(rows[0].track_y(net) for net in rows[0].tracks) - 0.15
@@ -685,7 +694,7 @@ def mdac_array(pin_top):
     # gating logic, p side, the switches on the summing nodes, n side mirrored
     def order(device):
         name = device["name"]
-        summing = ".xpa." in name or ".xpz." in name or ".xpe." in name
+        summing = re.match(r"xside[pn]\.xp[aez]\.", name) is not None
         if name.startswith("xsidep"):
             return (2 if summing else 1, name)
         if name.startswith("xsiden"):
