@@ -86,6 +86,7 @@ def main():
 
     # Switching nets onto each summing node and its top plates. A phase, gate drive or bottom
     # plate that moves in amplify puts its edge times this capacitance onto the summing node.
+    totals = {}
     for side in ("p", "n"):
         victims = ("sum" + side, "xside%s_top" % side)
         aggressors = {}
@@ -97,12 +98,13 @@ def main():
         if not aggressors:
             sys.exit("no switching net found next to %s" % " or ".join(victims))
         largest = max(aggressors, key=aggressors.get)
-        print("aggressor_%s_ff = %.4f" % (side, sum(aggressors.values())))
+        totals[side] = sum(aggressors.values())
+        print("aggressor_%s_ff = %.4f" % (side, totals[side]))
         print("aggressor_%s_largest_ff = %.4f" % (side, aggressors[largest]))
         print("# largest on %s: %s" % (side, ", ".join(
             "%s %.3f" % (net, aggressors[net]) for net in sorted(aggressors, key=aggressors.get,
                                                                  reverse=True)[:6])))
-
+    print("aggressor_balance_ff = %.4f" % (totals["p"] - totals["n"]))
 
 if __name__ == "__main__":
     main()
