@@ -47,3 +47,32 @@ The clkgen of this branch still holds the sampling state in the held_s latch, wh
 design review (F3) found set by a single coarse time step, and the saved nodes do not show
 whether the sequencer or that latch gave the pulse. On the other seven conversions the codes
 are 0 to 2 below the ideal, 1.7 LSB after the end points are taken out.
+
+## After the shielding
+
+The coupling of switching nets onto the summing and top-plate nets was then cut from 13.7 fF (p)
+and 13.0 fF (n) to 6.0 fF and 5.9 fF (see the note on summing-node coupling). The runs below are
+on the comparator taken in from main at commit 1ffe378, whose schematic reads 1.286 LSB, so
+they compare with that figure and not with the 0.714 LSB above. Each is one run of eight inputs
+at tt, 1.8 V, 27 C and an input common mode of 0.9 V (`--at vcmin=0.9 --at temp=27 --at vdd=1.8`),
+started with at most two of them at a time on a shared machine. The extracted runs use a scratch
+copy of the configuration outside the project, made as before from the commit named.
+
+| Run | Core | Wall time (min) | dc_error_lsb | residue_peak_v | power_mw | Codes less ideal |
+|---|---|---|---|---|---|---|
+| `signoff sim signoff/rajcyclicradix.toml`, commit 2c5d226 | schematic, wire estimates | 10.1 | 1.286 | 0.3943 | 0.3651 | -1 0 -1 0 0 +1 0 0 |
+| `signoff sim`, scratch configuration | extracted, commit b2669aa | 11.7 | 1.573 | 0.3925 | 0.3692 | -1 -1 -1 -1 0 0 0 +2 |
+| `signoff sim`, scratch configuration | extracted, commit 49e300c | 11.5 | 1.428 | 0.3976 | 0.3697 | -3 -2 -1 -1 -1 -1 -1 +1 |
+| scratch deck | the same, with the remaining 6 fF a side moved to ground | 12.7 | 0.429 | 0.3911 | 0.3697 | -3 -2 -2 -1 -1 0 0 +1 |
+
+No ps pulse was spurious in these runs: ps fell once every 4 µs in each of them.
+
+Against the 9.4 LSB of commit 7ab181e, the extracted core now reads within two codes of the
+schematic at every input. All three extracted runs show a tilt of three to four codes from the
+lowest to the highest input, which the end-point line takes out and the schematic does not
+have. It stays when the switching coupling is moved to ground, so it comes from some other part
+of the extracted core.
+With the remaining switching coupling moved to ground, the codes move by one at three inputs
+and dc_error_lsb falls from 1.428 to 0.429 LSB. At this size the figure is set by single codes,
+and what remains of the coupling is still worth about one code.
+
