@@ -520,9 +520,10 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
     if len(grid) > 2:
         array_lines += [("vss", x0 + c * pitch + shift + SPLIT) for c in range(1, columns - 1)]
 
-    # The top-plate and feedback lines of a column run on fourth metal over one grounded
-    # third-metal plate, which joins the column's shield line, reaches up the whole array and
-    # covers every track of the channel but the near ones.
+    # The top-plate and feedback lines of a column come down on fourth metal over one grounded
+    # third-metal plate, which joins the column's shield line and covers every track of the
+    # channel but the near ones. The plate stops below the array: inside it, it would add about
+    # 35 fF a side to the summing node for 0.3 fF less coupling.
     landed = [(net, x) for net, x in array_lines if net in signals]
     bands = [(x0 + c * pitch + shift + 9.25, x0 + c * pitch + shift + SHIELD[1])
              for c in range(1, columns - 1)
@@ -615,8 +616,6 @@ def leaf(name, grid, arrange, near, pairs, pins=None, pin_top=0.0, align=False):
             last = max(rows[-1].tracks[net] for net in near if net in rows[-1].tracks)
             edge = rows[-1].y - rows[-1].flip * (1.0 + TRACK_PITCH * last + 0.15)
             draw.box("m3", low, edge, high, y_array - 0.5)
-            # in the array the plate keeps the MIM spacing from the plates beside it
-            draw.box("m3", low + 0.75, y_array - 0.5, high, y_array + len(grid) * pitch)
     for x in shields:
         for row in rows:
             if "vss" in row.tracks:
