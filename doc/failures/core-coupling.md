@@ -77,9 +77,11 @@ On commit 1ffe378 the totals were 13.7 fF (p) and 13.0 fF (n). The changes were:
 - The top-plate and feedback lines dropped on third metal from the array across every track
   of the channel next to it. They now stay on fourth metal down to their own tracks, over a
   grounded third-metal plate that covers each column's lines from the channel's vdd track to
-  the top of the array and joins the column's shield line. Inside the array the plate keeps the
-  MIM spacings (1.34 µm to capm, 1.2 µm to a bottom plate), so the lowest row's line is covered
-  only below the array.
+  the foot of the array and joins the column's shield line. On commit 49e300c the plate also ran
+  up the array, 0.75 µm narrower to keep the MIM spacings. That took 0.3 fF a side off the
+  coupling but added about 35 fF a side between the summing and top-plate nets and the supplies,
+  and the converter's codes tilted by one more code (see the note on the converter on the
+  extracted MDAC core), so the plate now stops below the array.
 - The joiners of the summing and top-plate nets between the two channels, and the summing
   nodes' drops to their pins, were plain third-metal lines over the rows and the far tracks.
   They are now fourth-metal lines over a grounded third-metal strip 1.2 µm wide, tied to the vss
@@ -91,19 +93,20 @@ On commit 1ffe378 the totals were 13.7 fF (p) and 13.0 fF (n). The changes were:
   0.53 fF from it, while the sumn pin below it was screened. The vss and vdd pins now run on past
   both summing-node pins.
 
-| Coupling onto one side (fF, p / n) | Commit 1ffe378 | Commit b2669aa | Commit 49e300c |
-|---|---|---|---|
-| Phases (ps, pe, pr, pa, pz and complements) | 5.52 / 5.56 | | 3.55 / 3.06 |
-| Gate drives and gating logic | 3.70 / 2.74 | | 1.12 / 0.85 |
-| Other side's bottom plates | 1.88 / 2.27 | | 0.46 / 0.84 |
-| Own side's bottom plates | 2.59 / 2.48 | | 0.88 / 1.12 |
-| Total, aggressor_p_ff / aggressor_n_ff | 13.70 / 13.04 | 7.66 / 8.01 | 6.02 / 5.87 |
+| Coupling onto one side (fF, p / n) | Commit 1ffe378 | Commit b2669aa | Commit 49e300c | Commit 52fb5c8 |
+|---|---|---|---|---|
+| Phases (ps, pe, pr, pa, pz and complements) | 5.52 / 5.56 | | 3.55 / 3.06 | 3.57 / 3.07 |
+| Gate drives and gating logic | 3.70 / 2.74 | | 1.12 / 0.85 | 1.12 / 0.85 |
+| Other side's bottom plates | 1.88 / 2.27 | | 0.46 / 0.84 | 0.66 / 1.23 |
+| Own side's bottom plates | 2.59 / 2.48 | | 0.88 / 1.12 | 0.95 / 1.17 |
+| Total, aggressor_p_ff / aggressor_n_ff | 13.70 / 13.04 | 7.66 / 8.01 | 6.02 / 5.87 | 6.30 / 6.32 |
+| Summing and top-plate nets to the supplies | 69 / 76 | 85 / 93 | 128 / 131 | 93 / 97 |
 
 Commit b2669aa has the fourth-metal lines and plates only. What remains is mostly the gate
 stubs of the summing-node switches themselves (pa, pab, pe, peb, pz, pzb), which cross under
 the near tracks. They switch alike on both sides in every cycle, and in complementary pairs. The
 own side's bottom plates, about 1 fF a side, only add to the Cs units. The project rows
-core_aggressor_p and core_aggressor_n hold each total to 6.5 fF, the drawing's figure with
+core_aggressor_p and core_aggressor_n hold each total to 6.8 fF, the drawing's figure with
 0.5 fF to spare, and core_aggressor_balance holds the difference to ±0.5 fF, since 0.5 fF
 switched by 1.8 V is 0.9 fC, one LSB at the input through the 600 fF of Cs.
 
@@ -121,8 +124,9 @@ Figures in fF, p side / n side, from the core_coupling bench on the extracted le
 | Commit 3580825 | 0.536 / 0.501 | 0.293 / 0.269 | 0.515 / 0.507 | 0.559 / 0.614 | 0.097 | 0.049 / 0.038 without the top plates, 0.005 / -0.070 with them |
 | Commit dacb5f8 | 0.486 / 0.484 | 0.241 / 0.254 | 0.518 / 0.495 | 0.587 / 0.549 | 0.097 | -0.018 / -0.018 |
 | Commit 49e300c | 0.393 / 0.393 | 0.133 / 0.151 | 0.337 / 0.297 | 0.389 / 0.380 | 0.097 | 0.014 / -0.035 |
+| Commit 52fb5c8 | 0.395 / 0.396 | 0.136 / 0.153 | 0.339 / 0.299 | 0.390 / 0.382 | 0.097 | 0.014 / -0.034 |
 
-The two coupling rows and the three aggressor rows are met on commit 49e300c. Most of what
+The two coupling rows and the three aggressor rows are met on commit 52fb5c8. Most of what
 remains of the coupling to the outputs is the xpz devices' own diffusion and contacts, about
 0.04 fF a side, which the top plates' slightly larger coupling to the other output offsets. DRC
 (both decks) and LVS of the three leaves and of mdac_unit pass, and the planted missing via is
