@@ -80,8 +80,9 @@ On commit 1ffe378 the totals were 13.7 fF (p) and 13.0 fF (n). The changes were:
   the foot of the array and joins the column's shield line. On commit 49e300c the plate also ran
   up the array, 0.75 µm narrower to keep the MIM spacings. That took 0.3 fF a side off the
   coupling but added about 35 fF a side between the summing and top-plate nets and the supplies,
-  and the converter's codes tilted by one more code (see the note on the converter on the
-  extracted MDAC core), so the plate now stops below the array.
+  which lowers the feedback factor, so the plate now stops below the array. The converter runs
+  on the two drawings differ by single codes only (see the note on the converter on the
+  extracted MDAC core).
 - The joiners of the summing and top-plate nets between the two channels, and the summing
   nodes' drops to their pins, were plain third-metal lines over the rows and the far tracks.
   They are now fourth-metal lines over a grounded third-metal strip 1.2 µm wide, tied to the vss

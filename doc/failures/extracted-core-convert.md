@@ -64,15 +64,21 @@ copy of the configuration outside the project, made as before from the commit na
 | `signoff sim`, scratch configuration | extracted, commit b2669aa | 11.7 | 1.573 | 0.3925 | 0.3692 | -1 -1 -1 -1 0 0 0 +2 |
 | `signoff sim`, scratch configuration | extracted, commit 49e300c | 11.5 | 1.428 | 0.3976 | 0.3697 | -3 -2 -1 -1 -1 -1 -1 +1 |
 | scratch deck | the same, with the remaining 6 fF a side moved to ground | 12.7 | 0.429 | 0.3911 | 0.3697 | -3 -2 -2 -1 -1 0 0 +1 |
+| `signoff sim`, scratch configuration | extracted, commit 52fb5c8 | 11.5 | 1.572 | 0.4051 | 0.3696 | -3 -1 -2 -2 -1 -2 -1 0 |
 
 No ps pulse was spurious in these runs: ps fell once every 4 µs in each of them.
 
 Against the 9.4 LSB of commit 7ab181e, the extracted core now reads within two codes of the
-schematic at every input. All three extracted runs show a tilt of three to four codes from the
+schematic at every input. Every extracted run shows a tilt of two to four codes from the
 lowest to the highest input, which the end-point line takes out and the schematic does not
 have. It stays when the switching coupling is moved to ground, so it comes from some other part
-of the extracted core.
-With the remaining switching coupling moved to ground, the codes move by one at three inputs
-and dc_error_lsb falls from 1.428 to 0.429 LSB. At this size the figure is set by single codes,
-and what remains of the coupling is still worth about one code.
+of the extracted core. With the remaining switching coupling of commit 49e300c moved to ground,
+the codes move by one at three inputs and dc_error_lsb falls from 1.428 to 0.429 LSB. At this
+size the figure is set by single codes, so the runs on commits b2669aa, 49e300c and 52fb5c8 do
+not tell the three drawings apart, and what remains of the coupling is still worth about one
+code.
 
+The convert.py of main at commit 548ad92 reads the input 20 ns before ps falls, because pe
+kicks the input line in the last few ns. Read that way, the same records give 1.286 LSB on the
+schematic, 1.143, 1.429 and 1.571 LSB on commits b2669aa, 49e300c and 52fb5c8, and 0.429 LSB
+with the coupling moved to ground.
