@@ -65,6 +65,7 @@ copy of the configuration outside the project, made as before from the commit na
 | `signoff sim`, scratch configuration | extracted, commit 49e300c | 11.5 | 1.428 | 0.3976 | 0.3697 | -3 -2 -1 -1 -1 -1 -1 +1 |
 | scratch deck | the same, with the remaining 6 fF a side moved to ground | 12.7 | 0.429 | 0.3911 | 0.3697 | -3 -2 -2 -1 -1 0 0 +1 |
 | `signoff sim`, scratch configuration | extracted, commit 52fb5c8 | 11.5 | 1.572 | 0.4051 | 0.3696 | -3 -1 -2 -2 -1 -2 -1 0 |
+| scratch deck | the same, with the phases' coupling onto the four nets moved to ground | 12.1 | 1.572 | | | -3 -1 -2 -1 -1 -1 -1 0 |
 
 No ps pulse was spurious in these runs: ps fell once every 4 µs in each of them.
 
@@ -76,7 +77,9 @@ of the extracted core. With the remaining switching coupling of commit 49e300c m
 the codes move by one at three inputs and dc_error_lsb falls from 1.428 to 0.429 LSB. At this
 size the figure is set by single codes, so the runs on commits b2669aa, 49e300c and 52fb5c8 do
 not tell the three drawings apart, and what remains of the coupling is still worth about one
-code.
+code. On commit 52fb5c8, moving only the phases' 3.1 to 3.6 fF a side to ground moves two codes
+by one and leaves dc_error_lsb as it was, so the tilt is now the larger part of what separates
+the extracted core from the schematic.
 
 The convert.py of main at commit 548ad92 reads the input 20 ns before ps falls, because pe
 kicks the input line in the last few ns. Read that way, the same records give 1.286 LSB on the
