@@ -51,7 +51,7 @@ are 0 to 2 below the ideal, 1.7 LSB after the end points are taken out.
 ## After the shielding
 
 The coupling of switching nets onto the summing and top-plate nets was then cut from 13.7 fF (p)
-and 13.0 fF (n) to 6.0 fF and 5.9 fF (see the note on summing-node coupling). The runs below are
+and 13.0 fF (n) to 6.3 fF a side on commit 52fb5c8 (see the note on summing-node coupling). The runs below are
 on the comparator taken in from main at commit 1ffe378, whose schematic reads 1.286 LSB, so
 they compare with that figure and not with the 0.714 LSB above. Each is one run of eight inputs
 at tt, 1.8 V, 27 C and an input common mode of 0.9 V (`--at vcmin=0.9 --at temp=27 --at vdd=1.8`),
@@ -65,12 +65,12 @@ copy of the configuration outside the project, made as before from the commit na
 | `signoff sim`, scratch configuration | extracted, commit 49e300c | 11.5 | 1.428 | 0.3976 | 0.3697 | -3 -2 -1 -1 -1 -1 -1 +1 |
 | scratch deck | the same, with the remaining 6 fF a side moved to ground | 12.7 | 0.429 | 0.3911 | 0.3697 | -3 -2 -2 -1 -1 0 0 +1 |
 | `signoff sim`, scratch configuration | extracted, commit 52fb5c8 | 11.5 | 1.572 | 0.4051 | 0.3696 | -3 -1 -2 -2 -1 -2 -1 0 |
-| scratch deck | the same, with the phases' coupling onto the four nets moved to ground | 12.1 | 1.572 | | | -3 -1 -2 -1 -1 -1 -1 0 |
+| scratch deck | the same, with the phases' coupling onto the four nets moved to ground | 12.1 | 1.572 | 0.3989 | 0.3702 | -3 -1 -2 -1 -1 -1 -1 0 |
 
 No ps pulse was spurious in these runs: ps fell once every 4 µs in each of them.
 
-Against the 9.4 LSB of commit 7ab181e, the extracted core now reads within two codes of the
-schematic at every input. Every extracted run shows a tilt of two to four codes from the
+Against the 9.4 LSB of commit 7ab181e, the extracted core now reads within three codes of the
+schematic at every input, and within two at all but one. Every extracted run shows a tilt of two to four codes from the
 lowest to the highest input, which the end-point line takes out and the schematic does not
 have. It stays when the switching coupling is moved to ground, so it comes from some other part
 of the extracted core. With the remaining switching coupling of commit 49e300c moved to ground,
