@@ -146,7 +146,9 @@ xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa p
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc
 
 .save v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
-.tran 1n {tstop} 0 {video > 0.5 ? 5n : 20n}
+* The Cf reset is not resolved at a 20 ns step: stills read a cycle-2 gain of 3.011 at 20 ns
+* and 3.0047 at 5 ns, so both modes take 5 ns.
+.tran 1n {tstop} 0 5n
 
 .control
 set wr_singlescale
