@@ -144,6 +144,9 @@ xclkgen samp amp res first samp_held res_held parity speed rst_n
 xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb
 + p1 p1b p2 p2b pst pstb vbn vbnc vbp vbpc vbref vdd 0 mdac_core
 xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc
+* outputs from the drawn core to the sub-ADC's mux
+cwoutp outp 0 10f
+cwoutn outn 0 10f
 
 .save v(vinp) v(vinn) v(outp) v(outn) v(pa) v(samp) v(res) v(t1) v(t2) v(t3) v(t4) v(t5) v(vdd)
 * The Cf reset is not resolved at a 20 ns step: stills read a cycle-2 gain of 3.011 at 20 ns

@@ -61,11 +61,9 @@ xcmp2 cmpp cmpn tap2 tap4 0 q2 q2b vdd 0 comparator
 xcmp3 cmpp cmpn vcm vcm 0 q3 q3b vdd 0 comparator
 xcmp4 cmpp cmpn tap4 tap2 0 q4 q4b vdd 0 comparator
 xcmp5 cmpp cmpn tap5 tap1 0 q5 q5b vdd 0 comparator
-cwsump sump 0 5f
-cwsumn sumn 0 5f
-cwoutp outp 0 25f
-cwoutn outn 0 25f
-cwvcmfb vcmfb_x 0 3f
+* outputs from the drawn core to the sub-ADC's mux
+cwoutp outp 0 10f
+cwoutn outn 0 10f
 
 * loop breaks: load side minus driver side is the injected voltage
 vprobe_p outp outp_x dc 0 ac {{dm_volts}}

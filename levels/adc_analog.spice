@@ -9,6 +9,9 @@ xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc t1 t2 t3 t4 t5 vdd vs
 
 * WIRE ESTIMATES
 * Phase lines cross the core from clkgen; t1..t5 run from the sub-ADC to the DAC gating.
+* The outputs leave the drawn core for the sub-ADC's mux.
+cwoutp outp vss 10f
+cwoutn outn vss 10f
 cwpa pa vss 30f
 cwpe pe vss 30f
 cwps ps vss 30f
