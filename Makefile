@@ -41,6 +41,7 @@ signoff: rtl
 crossed: rtl
 	mkdir -p build
 	( signoff sim benches/crossed.toml ota_loop --at video=1,0 && \
+	  signoff sim benches/crossed.toml clkgen --at video=1,0 && \
 	  signoff sim benches/crossed.toml comp_offset && \
 	  signoff sim benches/crossed.toml switches ) > build/crossed.log 2>&1; \
 	status=$$?; cat build/crossed.log; exit $$status

@@ -1,0 +1,139 @@
+Crossed corners
+===============
+
+The locked corners move process, supply, temperature and the passives together. We also ran
+the shortest bench of each block where they pull apart, with `make crossed`
+(benches/crossed.toml), outside CI and on the schematic of every block. The corners are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Poly and MIM
+   * - ss_cold_high
+     - ss
+     - 1.98
+     - -40
+     - high
+   * - ff_hot_low
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ff_cold_low
+     - ff
+     - 1.62
+     - -40
+     - low
+   * - ss_hot_passives_low
+     - ss
+     - 1.62
+     - 85
+     - low
+   * - ff_cold_passives_high
+     - ff
+     - 1.98
+     - -40
+     - high
+   * - sf
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs
+     - fs
+     - 1.62
+     - -40
+     - typical
+
+Comparator
+----------
+
+The first run of comp_offset found the +2Vref/3 comparator undecided at ff_cold_passives_high,
+and systematic offsets of -17 to -27 mV at three other crossings. Its tail reference now comes
+from a poly resistor (Comparator undecided at fast, cold, high supply with slow poly). With it,
+comp_offset without mismatch reads -1.75 to +0.76 mV at every crossed corner.
+
+Switches
+--------
+
+The largest switch time constant over 0.5 to 1.3 V is 2.33 ns (sf), against 10 ns. The other
+crossings read 0.63 to 1.47 ns.
+
+OTA and common-mode loop
+------------------------
+
+ota_loop, video / stills:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain at ±0.4 V (dB)
+     - Gain at zero swing (dB)
+     - pm_dm (deg)
+     - pm_cm (deg)
+     - pm_reset (deg)
+     - Output common mode (mV)
+   * - ss_cold_high
+     - 87.9 / 88.6
+     - 89.6 / 89.8
+     - 88.2 / 87.7
+     - 68.0 / 66.7
+     - 57.9 / 56.1
+     - +4.9 / +3.2
+   * - ff_hot_low
+     - no figure
+     - 86.1 / 88.9
+     - 87.7 / 87.6
+     - 71.5 / 69.2
+     - 60.9 / 62.2
+     - +18.1 / +4.9
+   * - ff_cold_low
+     - 78.9 / 85.4
+     - 84.0 / 86.8
+     - 89.2 / 86.8
+     - 71.9 / 69.0
+     - 60.1 / 60.3
+     - +19.1 / +6.7
+   * - ss_hot_passives_low
+     - 80.3 / 85.8
+     - 89.5 / 90.5
+     - 89.0 / 88.4
+     - 70.1 / 69.2
+     - 58.9 / 60.0
+     - +5.4 / +0.5
+   * - ff_cold_passives_high
+     - 84.9 / 87.1
+     - 86.2 / 88.1
+     - 86.0 / 87.4
+     - 69.3 / 67.0
+     - 59.0 / 58.9
+     - +7.7 / +10.9
+   * - sf
+     - 54.5 / 72.6
+     - 74.6 / 76.4
+     - 96.6 / 89.6
+     - 70.5 / 68.1
+     - 64.0 / 65.1
+     - +28.1 / +16.0
+   * - fs
+     - 86.5 / not run
+     - 88.5 / not run
+     - 85.4 / not run
+     - 69.1 / not run
+     - 57.4 / not run
+     - -7.4 / not run
+
+Every loop margin holds. The OTA gain misses its 79 dB budget at sf (54.5 dB at ±0.4 V in
+video, and 74.6 dB even at zero swing), whose cause has not been traced yet, and just misses it
+at ff_cold_low in video (78.9 dB). At ff_hot_low the gain at swing
+has no figure, because the bench's operating point moved 5.5 to 9.4 mV from its transient. The
+stills run at fs ran out of its 20 minutes on a machine loaded by a CI run. These stand in
+`signoff/pending` (crossed_corners) and are not mended yet.
+
+The phase generator's bench is part of `make crossed` now, but it has not been run at the
+crossed corners yet.

@@ -17,52 +17,74 @@ sequencer's overlap-and-add recovers. A speed pin selects 250 kS/s video (4 MHz 
                     │ cmpp/cmpn
                     ▼
    ladder ──► 5 x comparator ──► t1..t5 ──► mdac_array (DAC) and sequencer
-   bias (ibias, speed) ──► ota, cmfb       clkgen (clk, samp/amp/res, speed, rst_n) ──► every switch
-   sequencer (SystemVerilog, d_cosim in simulation) ──► samp, amp, res, code[9:0], done
+   bias (ibias, speed) ──► ota, cmfb
+   sequencer (SystemVerilog, d_cosim in simulation) ──► samp, amp, res, first, samp_held,
+       res_held, parity ──► clkgen (and speed, rst_n) ──► every switch; code[9:0], done
 ```
+
+The MDAC core (ota, cmfb, mdac_array) is drawn by `layout/mdac_core.py` as three abutting
+leaves, and every bench that includes it simulates their extraction.
+
+![MDAC core layout](doc/layout.png)
 
 ## Results
 
-Every figure below is from the schematic (leaf cells with junction areas and the estimated wire
-loads of `levels/`), taken from the `.ci/run` of commit aeb3194 in a clean clone on 2026-12-20.
-No figure comes from the model or from an extracted layout yet, because neither exists. Limits
-are the specification's, except the project rows marked as such.
+The figures below come from `signoff run signoff/rajcyclicradix.toml` in a clean clone of commit
+aa85070 on 2026-12-21, and the core rows from the `.ci/run` of the same commit. The MDAC core
+is the extracted layout, and the other blocks are schematics with estimated wire loads. No
+figure comes from the model yet, because it does not exist. Limits are the specification's,
+except the project rows marked as such. Pairs are video / stills.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.71 | 0.86 | 1.00 | 1.86 |
-| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 0.71 | | | |
-| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.71 | 0.00 | 1.00 | 0.71 |
-| Largest residue, 250 kS/s (V) | 0.8 | 0.39 | 0.395 | 0.39 | 0.39 |
-| Largest residue, 62.5 kS/s (V) | 0.8 | 0.38 | 0.39 | 0.37 | 0.39 |
-| Power, 250 kS/s (mW) | 1.0 at tt | 0.357 | | | |
-| Power, 62.5 kS/s (mW) | 0.35 at tt | 0.231 | | | |
-| First conversion after start-up, 250 kS/s (LSB) | 1 | 0 | 0 | 0 | 0 |
-| First conversion after start-up, 62.5 kS/s (LSB), project row | 1 | 0 | 0 | 0 | 0 |
-| MDAC gain, 250 kS/s, cycle 1 and cycle 2 | 2.991 to 3.009 | 2.9987, 2.9965 | 2.9977, 2.9982 | 2.9817, 2.9845 (missed) | 2.9992, 2.9978 |
-| MDAC gain, 62.5 kS/s | 2.991 to 3.009 | no value (time-out) | no value (time-out) | no value (time-out) | no value (time-out) |
-| Phase margin, differential loop (deg) | 60 | 85.9 / 81.9 | 101.2 / 86.7 | 92.5 / 84.5 | 82.7 / 81.1 |
-| Phase margin, common-mode loop (deg) | 50 | 66.7 / 63.4 | 67.4 / 63.3 | 66.7 / 63.6 | 66.9 / 63.7 |
-| OTA DC gain in amplify (dB) | none (budget 80 at tt, 76) | 81.8 / 83.3 | 81.3 / 83.0 | 78.6 / 80.7 | 81.3 / 83.2 |
-| Comparator offset sigma, 30 samples (mV) | 12 at tt | 6.69 | | | |
-| +2Vref/3 offset at an input common mode of 0.88 / 0.92 V (mV), project row | ±50 at ss_cold | | +3.3 / -10.2 | | |
-| DC error at an input common mode of 0.88 / 0.92 V (LSB), project row | 4 at ss_cold | | 0.71 / 112.5 (missed) | | |
-| DC error at -40 C and 1.62 V, 250 kS/s (LSB), stretch row | 4 | 0.71 | | | |
+| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.714 | 0.429 | 0.714 | 1.429 |
+| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 0.571 | | | |
+| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 1.286 | 1.286 | 1.000 | 1.286 |
+| Largest residue, 250 kS/s (V) | 0.8 | 0.395 | 0.397 | 0.393 | 0.410 |
+| Largest residue, 62.5 kS/s (V) | 0.8 | 0.405 | 0.395 | 0.401 | 0.386 |
+| Power, 250 kS/s (mW) | 1.0 at tt | 0.398 | | | |
+| Power, 62.5 kS/s (mW) | 0.35 at tt | 0.250 | | | |
+| First conversion after start-up (LSB), stills is a project row | 1 | 0 / 0 | 0 / 25 (missed) | 0 / 1 | 0 / 1 |
+| MDAC gain, cycle 1, video / stills | 2.991 to 3.009 | 3.0025 / 3.0040 | 3.0006 / 3.0011 | 3.0006 / 3.0016 | 3.0056 / 3.0055 |
+| MDAC gain, cycle 2, video / stills | 2.991 to 3.009 | 3.0063 / 2.9811 (missed) | 3.0204 (missed) / 2.9970 | 3.0064 / 2.9845 (missed) | 3.0055 / 2.9852 (missed) |
+| Phase margin, differential loop (deg) | 60 | 89.1 / 88.7 | 93.2 / 89.7 | 90.8 / 89.2 | 87.4 / 88.7 |
+| Phase margin, common-mode loop (deg) | 50 | 76.9 / 75.8 | 74.6 / 74.2 | 75.0 / 74.6 | 78.9 / 77.3 |
+| Phase margin in the Cf reset (deg), project row | 45 | 63.8 / 61.8 | 61.0 / 61.2 | 63.6 / 63.6 | 64.4 / 62.5 |
+| OTA gain at ±0.4 V a side (dB), project row | 79 | 86.5 / 88.3 | 85.0 / 87.3 | 78.45 (missed) / 85.4 | 84.8 / 87.9 |
+| Comparator offset sigma, 30 samples (mV) | 12 at tt | 5.79 | | | |
+| +2Vref/3 offset at an input common mode of 0.88 / 0.92 V (mV), project row | ±50 at ss_cold | | +7.3 / -5.2 | | |
+| DC error at an input common mode of 0.88 / 0.92 V (LSB), project row | 4 at ss_cold | | 0.714 / 0.714 | | |
+| Largest switch time constant over 0.5 to 1.3 V (ns), project row | 10 | 0.94 | 2.94 | 1.90 | 0.59 |
+| Cf reset length, video / stills (ns), project rows | 20 / 80 | 26.9 / 99.0 | 22.6 / 85.0 | | 26.0 / 95.9 |
+| Clock edge to pa rise, video (ns), project row | 40 | 37.1 | 35.9 | | 34.9 |
+| DC error at -40 C and 1.62 V, 250 kS/s (LSB), stretch row | 4 | 0.429 | | | |
 
-Loop figures are given as video / stills. The OTA gain is the small-signal gain at the amplify
-bias point, with a residue of -0.1 V. At ±0.4 V per side it is lower (`ota_gain_swing` in
-`signoff/pending`), the likely cause of the MDAC gain miss at ss_hot.
+The phase generator's other rows (boundary order, non-overlap, shortest pulse, rail excursion,
+refresh swaps) are met at tt, ss_cold and ff_hot in both modes. The logic bench has no failure
+and no unknown output. In the drawn-core configuration (`signoff/mdac_core.toml`) the leaves are
+DRC and LVS clean, the net summing-node to output coupling is +0.016 / -0.040 fF (limit ±0.06),
+switching nets couple 6.30 / 6.32 fF onto the summing nets (project limit 6.8), and the
+differential loop margin on the extracted leaves reads 87.4 to 93.2 deg, which stays open only
+because its bench also holds undrawn cells (`signoff/pending`).
+
+The cycle-2 MDAC gain, the stills start-up at ss_cold and the OTA gain at swing at ss_hot are
+missed on the extracted core and stand in `signoff/pending` with their suspected causes. The
+power rows count every analog block on transistors. The sequencer's logic is not counted,
+because it runs in Icarus; its power will come from the flow's report.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make convert` | one conversion run of eight DC inputs at 250 kS/s at the typical corner, with codes and figures printed |
-| `make test` | the measurement tests (pytest) and the sequencer's logic bench in Icarus |
+| `make test` | installs the Python packages of requirements.txt, runs the measurement tests (pytest) and the sequencer's logic bench in Icarus |
+| `make convert` | one conversion run of eight DC inputs at 250 kS/s at the typical corner, with the code table printed |
+| `make layout` | draws the MDAC core leaves into build/gds with `$PYTHON_EXE` |
+| `make picture` | renders doc/layout.png from the drawn core |
 | `make signoff` | `signoff run signoff/rajcyclicradix.toml`, every bench at every corner |
+| `make crossed` | the shortest bench of each block at crossed corners (benches/crossed.toml), outside CI |
 
-CI (`.ci/run`) installs its packages, runs `make test`, prints `signoff/pending` and runs
-`signoff run` on the configuration.
+CI (`.ci/run`) installs its packages, runs `make test`, draws the layout, prints
+`signoff/pending` and runs `signoff run` on every configuration in `signoff/`.
 
 ## Tools
 
@@ -71,40 +93,56 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is
   signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 - ngspice 45 with XSPICE d_cosim and its Icarus shim (`ivlng`), and Icarus Verilog 13.
+- Magic, netgen and KLayout, which `signoff` runs for DRC, LVS and extraction, and the klayout
+  Python module in `$PYTHON_EXE` for the layout script.
 - The SKY130 PDK (sky130A) under `$PDK_ROOT`.
-- Python 3 with numpy, scipy and pytest, which `.ci/run` installs.
+- Python 3 with numpy and pytest, which `make test` installs from requirements.txt.
 
 ## Sign-off
 
-`signoff/rajcyclicradix.toml` includes `signoff/rajcyclicradix.limits.toml`, a verbatim copy of
-the locked limits. The eight leaf cells are listed with their schematics, and the benches
-include the levels (`levels/`) above them. Everything not met yet, and every part of the
-specification not built yet, is listed with its reason in `signoff/pending`.
+`signoff/rajcyclicradix.toml` (kind models) includes `signoff/rajcyclicradix.limits.toml`, a
+verbatim copy of the locked limits. The eight leaf cells are listed with their schematics, and
+ota, cmfb and mdac_array also with their layouts, so they are simulated from their extraction.
+The benches include the levels (`levels/`) above them. `signoff/mdac_core.toml` (kind analog)
+includes `signoff/mdac_core.limits.toml` and checks DRC, LVS and extraction of the three drawn
+leaves, their coupling rows and the loop margin on their extraction. Everything not met yet,
+and every part of the specification not built yet, is listed with its reason in
+`signoff/pending`.
 
 ## Run times
 
 Each bench run is one ngspice process on one core. The times below are wall-clock minutes of
-each run in the `.ci/run` of commit aeb3194 on 8 cores, read from the run folders' file times.
-The whole run took 63 minutes, over the 30 minutes aimed at (`ci_time` in `signoff/pending`).
+each run in the run named under Results, on 8 cores, read from the run folders' file times.
+The specification rows took 41.5 minutes (2,491 s) of that run, the planted faults and the
+drawn-core configuration about 15 more, so a whole `.ci/run` takes about an hour, over the 30
+minutes aimed at (`ci_time` in `signoff/pending`). A `make crossed` run at the lowest priority
+shared the machine for part of it.
 
-| Bench | Runs | Minutes per run | Minutes in all |
+| Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 9.0 to 10.4 | 69.6 |
-| convert_stills | 1 | 15.8 | 15.8 |
-| convert_stills4 | 4 | 7.0 to 8.3 | 31.6 |
-| startup | 8 (4 corners in each mode) | 4.7 to 8.3 | 51.9 |
-| mdac | 8 | 13.9 to 39.7 in video; every stills run stopped at the 45-minute cap | about 270 |
-| ota_loop | 8 | 0.7 to 1.4 | 8.2 |
-| comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.3 | 6.9 |
-| logic | 1 | under 1 | under 1 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 10.6 to 12.2 | 79 |
+| mdac | 8 | 5.9 to 12.4 | 74 |
+| startup | 8 (4 corners in each mode) | 6.3 to 10.1 | 65 |
+| convert_stills4 | 4 | 9.1 to 9.4 | 37 |
+| ota_loop | 8 | 2.0 to 5.2 | 29 |
+| convert_stills | 1 | 18.7 | 19 |
+| clkgen | 6 | 1.2 to 1.5 | 8 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.3 | 8 |
+| switches | 4 | 1.5 to 1.8 | 7 |
+| logic | 1 | 0.5 | 0.5 |
+
+The planted CMFB fault reruns ota_loop at every corner in both modes, and the drawn-core
+configuration runs ota_loop once more on the same eight cases, so ota_loop costs about three
+times the figure above in a whole run.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf a file: ota, cmfb, mdac_array, comparator, cmp_mux, ladder, bias, clkgen |
-| `levels/` | mdac_core, subadc, adc_analog and adc_top netlists with estimated wire loads |
+| `levels/` | mdac_core, subadc, adc_analog and adc_top netlists, with estimated loads for the wires outside the drawn core |
+| `layout/` | the klayout.db script of the MDAC core, the picture script and the one-unit reference cell |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks, their measurement scripts and the logic bench |
 | `tests/` | measurement tests, their cases, and the planted faults |
-| `doc/` | the design review, the phase generator's timing, and notes on design failures, whose figures come from block runs in scratch decks outside CI, made while each failure was found |
+| `doc/` | the design review, the phase generator's timing, the crossed-corner runs, the layout picture, and notes on design failures, whose figures come from block runs in scratch decks outside CI or `signoff sim` runs, made while each failure was found |
