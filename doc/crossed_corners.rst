@@ -2,8 +2,9 @@ Crossed corners
 ===============
 
 The locked corners move process, supply, temperature and the passives together. We also ran
-the shortest bench of each block where they pull apart, with `make crossed`
-(benches/crossed.toml), outside CI and on the schematic of every block. The corners are:
+the shortest bench of each block where they pull apart, with `signoff sim` on the configuration
+benches/crossed.toml, outside CI and on the schematic of every block. `make crossed` runs all of
+it in one go, and stops at the first bench that fails. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -136,4 +137,4 @@ stills run at fs ran out of its 20 minutes on a machine loaded by a CI run. Thes
 `signoff/pending` (crossed_corners) and are not mended yet.
 
 The phase generator's bench is part of `make crossed` now, but it has not been run at the
-crossed corners yet.
+crossed corners yet, because the fs time-out stopped the target before it.

@@ -29,11 +29,11 @@ leaves, and every bench that includes it simulates their extraction.
 
 ## Results
 
-The figures below come from `signoff run signoff/rajcyclicradix.toml` in a clean clone of commit
-aa85070 on 2026-12-21, and the core rows from the `.ci/run` of the same commit. The MDAC core
-is the extracted layout, and the other blocks are schematics with estimated wire loads. No
-figure comes from the model yet, because it does not exist. Limits are the specification's,
-except the project rows marked as such. Pairs are video / stills.
+The figures below come from the `.ci/run` of commit 03aa349 in a clean clone with an empty HOME
+on 2026-12-21, which ended with SIGNOFF OPEN on both configurations. The MDAC core is the
+extracted layout, and the other blocks are schematics with estimated wire loads. No figure
+comes from the model yet, because it does not exist. Limits are the specification's, except
+the project rows marked as such. Pairs are video / stills.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -113,23 +113,22 @@ and every part of the specification not built yet, is listed with its reason in
 
 Each bench run is one ngspice process on one core. The times below are wall-clock minutes of
 each run in the run named under Results, on 8 cores, read from the run folders' file times.
-The specification rows took 41.5 minutes (2,491 s) of that run, the planted faults and the
-drawn-core configuration about 15 more, so a whole `.ci/run` takes about an hour, over the 30
-minutes aimed at (`ci_time` in `signoff/pending`). A `make crossed` run at the lowest priority
-shared the machine for part of it.
+That `.ci/run` took 54 minutes: 4.5 for the drawn-core configuration, 40.4 for the
+specification rows and 8 for the planted faults, over the 45 minutes allowed and the 30 aimed
+at (`ci_time` in `signoff/pending`). The specification rows cost 316 core-minutes.
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 10.6 to 12.2 | 79 |
-| mdac | 8 | 5.9 to 12.4 | 74 |
-| startup | 8 (4 corners in each mode) | 6.3 to 10.1 | 65 |
-| convert_stills4 | 4 | 9.1 to 9.4 | 37 |
-| ota_loop | 8 | 2.0 to 5.2 | 29 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 10.5 to 12.1 | 77 |
+| mdac | 8 | 6.4 to 12.6 | 77 |
+| startup | 8 (4 corners in each mode) | 6.2 to 9.1 | 61 |
+| convert_stills4 | 4 | 9.4 to 10.1 | 39 |
+| ota_loop | 8 | 2.0 to 4.0 | 24 |
 | convert_stills | 1 | 18.7 | 19 |
-| clkgen | 6 | 1.2 to 1.5 | 8 |
-| comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.3 | 8 |
-| switches | 4 | 1.5 to 1.8 | 7 |
-| logic | 1 | 0.5 | 0.5 |
+| clkgen | 6 | 0.9 to 1.4 | 7 |
+| switches | 4 | 1.4 to 1.7 | 6 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.2 | 6 |
+| logic | 1 | 0.3 | 0.3 |
 
 The planted CMFB fault reruns ota_loop at every corner in both modes, and the drawn-core
 configuration runs ota_loop once more on the same eight cases, so ota_loop costs about three
