@@ -146,12 +146,18 @@ def residue_fit(x, residue, digits):
 
 # SWITCH SETTLING
 
-def rise_time_constant(time, wave, start, stop):
-    """Time from start until wave has made 63.2 % of its change over [start, stop]."""
+def window(time, wave, start, stop):
+    """Time and wave over [start, stop], which must hold at least ten points."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
-    moment, value = time[inside], wave[inside] - wave[inside][0]
+    return time[inside], wave[inside]
+
+
+def rise_time_constant(time, wave, start, stop):
+    """Time from start until wave has made 63.2 % of its change over [start, stop]."""
+    moment, value = window(time, wave, start, stop)
+    value = value - value[0]
     final = value[-1]
     if final == 0:
         raise CircuitFailure(f"no change between {start:g} and {stop:g} s")
@@ -166,10 +172,7 @@ def rise_time_constant(time, wave, start, stop):
 
 def charge_time_constant(time, current, start, stop):
     """Time constant of the charge drawn through a switch into capacitors after a step at start."""
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
-    moment, amps = time[inside], current[inside]
+    moment, amps = window(time, current, start, stop)
     charge = np.concatenate([[0.0], np.cumsum(np.diff(moment) * (amps[1:] + amps[:-1]) / 2)])
     return rise_time_constant(moment, charge, start, stop)
 
@@ -179,10 +182,7 @@ def resistor_capacitor_product(time, current, start, stop):
 
     The settled current gives the switch conductance and the charge spike above it the capacitance.
     """
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 10:
-        raise MeasureError(f"fewer than ten points between {start:g} and {stop:g} s")
-    moment, amps = time[inside], current[inside]
+    moment, amps = window(time, current, start, stop)
     settled = float(np.mean(amps[moment >= stop - (stop - start) / 10]))
     if settled == 0:
         raise CircuitFailure("no current through the switch")
