@@ -3,7 +3,7 @@ PYTHON ?= python3
 # the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl convert test logic signoff crossed layout picture clean
+.PHONY: all rtl convert test logic signoff crossed layout extract picture clean
 
 all: rtl
 
@@ -49,6 +49,11 @@ crossed: rtl
 # GDS of the MDAC core leaves and the assembled core, under build/gds
 layout:
 	$(LAYOUT_PYTHON) layout/mdac_core.py
+
+# Magic's extraction of the drawn OTA, with its parallel fingers folded into one device each
+extract: layout
+	signoff extract signoff/mdac_core.toml ota
+	$(PYTHON) layout/fold_fingers.py build/extracted/ota.spice build/folded/ota.spice
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py

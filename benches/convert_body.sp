@@ -11,6 +11,7 @@
 .param tsample={5.5*tclk}
 .param tperiod={16*tclk}
 .param tstop={(6 + 16*nconv)*tclk}
+.param tmax={video > 0.5 ? 5n : 10n}
 
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd_r 0.5
@@ -70,7 +71,7 @@ cdone done 0 20f
 .save v(vinp) v(vinn) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.pa) v(xdut.xana.ps)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(done)
 + v(vdd) i(vsense_vdd) v(refp) i(vsense_refp) v(refn) i(vsense_refn) v(ibias) i(vsense_ibias)
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale

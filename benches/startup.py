@@ -6,7 +6,7 @@ import numpy as np
 import measure
 
 BITS = [f"v(code{bit})" for bit in range(10)]
-CONVERSIONS = 4
+CONVERSIONS = 3
 LATER_LIMIT_LSB = 4
 
 

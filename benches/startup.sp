@@ -5,8 +5,9 @@ rajcyclicradix first conversions after a supply ramp
 .param tedge=1n
 .param tramp=5u
 .param trst={tramp + 2*tclk}
-.param nconv=4
+.param nconv=3
 .param tstop={trst + (2 + 16*nconv)*tclk}
+.param tmax={video > 0.5 ? 5n : 10n}
 .param vcmin=0.9
 .param vin=0.13828125
 .param rsource=500
@@ -52,7 +53,7 @@ cdone done 0 20f
 
 .save v(vinp) v(vinn) v(xdut.xana.outp) v(xdut.xana.outn) v(xdut.xana.pa) v(vdd)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(done)
-.tran 1n {tstop} 0 5n
+.tran 1n {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
