@@ -1,0 +1,109 @@
+rajcyclicradix: 10-bit cyclic ADC for column readout
+=====================================================
+
+rajcyclicradix is a fully differential 10-bit cyclic analog-to-digital converter for the
+column readout of a CMOS image sensor on SKY130 with 1.8 V devices. One multiplying DAC
+(MDAC) amplifies the residue by 3 in each cycle, and a six-level sub-ADC of five comparators
+resolves it, so every cycle carries one bit of redundancy. The sequencer adds the eight digits
+with radix-3 overlap-and-add and gives an offset-binary code with a done strobe.
+
+Features
+--------
+
+- 10 bits, offset binary, one code per 16 clock periods
+- 250 kS/s video mode (4 MHz clock) and 62.5 kS/s stills mode (1 MHz clock, a quarter of
+  the amplifier bias)
+- ±0.8 V differential input around a 0.90 V common mode
+- 1.62 to 1.98 V supply, -40 to 85 C
+- comparator thresholds may be off by up to Vref/6 with no missing code
+- stateless phase generator: every state of the conversion is held in the sequencer's
+  registers
+
+Pins
+----
+
+=============  =========  ===========================================================
+Pin            Direction  Use
+=============  =========  ===========================================================
+vdd, vss       supply     1.62 to 1.98 V
+vinp, vinn     input      ±0.8 V differential around 0.90 ± 0.02 V
+refp, refn     input      reference, 1.3 V and 0.5 V (Vref = 0.8 V differential)
+ibias          input      10 µA into an NMOS diode
+clk            input      4 MHz (video) or 1 MHz (stills), 50 % duty cycle
+speed          input      1 for video, 0 for stills
+rst_n          input      asserted low; holds the sample step and presets the CMFB
+code[9:0]      output     offset-binary code, valid while done is high
+done           output     one clock period high for each code
+=============  =========  ===========================================================
+
+Operation
+---------
+
+A conversion is one sample step and seven amplify cycles, each step two clock periods long.
+During the sample step the input is stored on the sampling capacitors (Cs, six half-units a
+side) and the comparators decide the first digit. In each cycle the MDAC forms
+
+    r(k) = 3 r(k-1) - (c/2) Vref,   c = 2n - 5,
+
+where n is the number of the five comparators that tripped on r(k-1). The residue then goes
+back to the comparators through the comparator multiplexer for the next digit. The sequencer
+accumulates S = 3 S + c over the eight digits and gives
+
+    code = clamp(512 + ((S × 654621) >> 24), 0, 1023).
+
+Code and done for a conversion appear during the sample step of the next one. After reset
+the first done comes 17 clocks after rst_n rises.
+
+.. figure:: plots/timing.png
+
+   One conversion at 250 kS/s: sampling phase ps, amplify phase pa, the differential residue
+   at the OTA output, and done, which carries the code of the previous conversion.
+
+The boundary at the end of every sampling phase runs in a fixed order, which the phase
+generator times from the change of the sequencer's registered word:
+
+1. pe falls (bottom-plate sampling instant).
+2. pc strobes the five comparators.
+3. ps or pr falls.
+4. pz resets the feedback capacitors for at least 20 ns (80 ns in stills).
+5. pa rises and the DAC half-units go to their references.
+
+Residue transfer
+----------------
+
+.. figure:: plots/residue.png
+
+   Residue of one cycle against its input on the extracted MDAC core with each digit forced,
+   250 kS/s, typical corner.
+
+Linearity and spectrum
+----------------------
+
+The static linearity and the spectrum come from the behavioural model
+(``model/adc_model.py``), which takes the residue curves, DAC levels, comparator thresholds
+and noise from block simulations at the same corner. Its noise is an estimate from .noise
+analyses, because ngspice has no periodic noise analysis.
+
+.. figure:: plots/linearity.png
+
+   DNL and INL of the model at the four corners, from a ramp histogram.
+
+.. figure:: plots/spectrum.png
+
+   Output spectrum of the model for a coherent sine near full scale, typical corner.
+
+Electrical characteristics
+--------------------------
+
+Each row below is a row of the specification or a project row, with its limit. The source
+column says whether the figure comes from the model, from the schematic, or from benches that
+simulate the extracted MDAC core with the other blocks on schematic.
+
+.. include:: datasheet_tables.rst
+
+Layout
+------
+
+.. figure:: layout.png
+
+   The MDAC core: OTA, CMFB and the common-centroid capacitor array as three abutting leaves.
