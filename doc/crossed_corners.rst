@@ -122,19 +122,83 @@ ota_loop, video / stills:
      - 64.0 / 65.1
      - +28.1 / +16.0
    * - fs
-     - 86.5 / not run
-     - 88.5 / not run
-     - 85.4 / not run
-     - 69.1 / not run
-     - 57.4 / not run
-     - -7.4 / not run
+     - 86.5 / 88.5
+     - 88.5 / 89.7
+     - 85.4 / 86.7
+     - 69.1 / 67.9
+     - 57.4 / 55.0
+     - -7.4 / -8.9
 
 Every loop margin holds. The OTA gain misses its 79 dB budget at sf (54.5 dB at ±0.4 V in
 video, and 74.6 dB even at zero swing), whose cause has not been traced yet, and just misses it
 at ff_cold_low in video (78.9 dB). At ff_hot_low the gain at swing
-has no figure, because the bench's operating point moved 5.5 to 9.4 mV from its transient. The
-stills run at fs ran out of its 20 minutes on a machine loaded by a CI run. These stand in
+has no figure, because the bench's operating point moved 5.5 to 9.4 mV from its transient. These stand in
 `signoff/pending` (crossed_corners) and are not mended yet.
 
-The phase generator's bench is part of `make crossed` now, but it has not been run at the
-crossed corners yet, because the fs time-out stopped the target before it.
+Phase generator
+---------------
+
+clkgen, video / stills (`signoff sim benches/crossed.toml clkgen --at video=1,0`, schematic,
+run on 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Clock edge to pa (ns)
+     - pz length (ns)
+     - Order gap (ns)
+     - Non-overlap (ns)
+     - Rail excursion (V)
+   * - ss_cold_high
+     - 39.5 / 117.0
+     - 28.7 / 107.2
+     - 0.569 / 0.571
+     - 2.58 / 2.79
+     - 0.080 / 0.142
+   * - ff_hot_low
+     - 34.5 / 101.9
+     - 24.6 / 91.6
+     - 0.529 / 0.569
+     - 2.73 / 2.85
+     - 0.073 / 0.122
+   * - ff_cold_low
+     - 28.7 / 81.6
+     - 18.4 / 71.5
+     - 0.579 / 0.581
+     - 2.48 / 2.37
+     - 0.092 / 0.110
+   * - ss_hot_passives_low
+     - 33.0 / 95.1
+     - 21.2 / 83.1
+     - 0.807 / 0.857
+     - 3.20 / 3.24
+     - 0.089 / 0.098
+   * - ff_cold_passives_high
+     - 41.2 / 125.2
+     - 31.2 / 114.6
+     - 0.406 / 0.349
+     - 2.46 / 2.61
+     - 0.073 / 0.132
+   * - sf
+     - 30.2 / 82.7
+     - 17.6 / 69.4
+     - 0.812 / 0.799
+     - 2.84 / 3.01
+     - 0.098 / 0.107
+   * - fs
+     - 34.4 / 100.3
+     - 23.2 / 87.8
+     - 0.642 / 0.696
+     - 3.08 / 3.18
+     - 0.093 / 0.109
+
+The boundary order, the refresh phases and the non-overlap hold everywhere. The Cf reset pulse
+pz follows the poly resistor and the gate speed of its timer, and it spreads from 17.6 ns (sf)
+to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns (80 ns in stills)
+that the architecture asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high
+takes 41.2 ns against the 40 ns set for ss_cold. The spread of 1.78 is too wide for one
+timer to meet both bounds, so these stand in `signoff/pending` (crossed_corners), not mended.
+
+The stills column of fs in the OTA table comes from a run on 2026-12-21 on a quieter machine,
+after the first one had run out of its 20 minutes.
