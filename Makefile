@@ -3,7 +3,7 @@ PYTHON ?= python3
 # the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl convert test logic signoff crossed layout picture clean
+.PHONY: all rtl convert test logic flow signoff crossed layout picture clean
 
 all: rtl
 
@@ -33,6 +33,10 @@ test: rtl build/python.stamp
 
 logic:
 	bash benches/logic/run.sh
+
+# sequencer through the OpenROAD flow on sky130hd, under build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: rtl
 	signoff run $(CONFIG)
