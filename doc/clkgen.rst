@@ -9,8 +9,9 @@ the Cf reset whose length speed selects, and the phase drivers. The clock does n
 The sequencer registers the phase state at each rising clock edge. Its word describes the period
 that begins and the one that has just ended, so every boundary starts when that word changes, and
 no gate combines the raw clock with a word that arrives later. In simulation the bridges delay the
-word by about 2.75 ns after the clock edge, and in silicon the flip-flops take 0.3 to 1 ns. The
-whole boundary moves by that delay, and its order does not depend on it.
+word by about 2.75 ns after the clock edge, and on the routed sequencer the outputs follow the
+clock pin by 0.64 to 2.51 ns (Sequencer output delay, below). The whole boundary moves by that
+delay, and its order does not depend on it.
 
 Inputs
 ------
@@ -164,3 +165,39 @@ the 20 ns needed, and the stills timer for 85 ns against 80 ns.
 
 p1 and p2 start to move 3.2 to 7.2 ns after parity changes, the delay differing with the direction
 of the change, and at least 2.7 ns (ff_hot) after pe or pa has fallen at the same edge.
+
+Sequencer output delay
+----------------------
+
+The clock-to-output delays below come from the ``flow`` bench (``signoff sim
+signoff/rajcyclicradix.toml flow``), which takes rtl/sequencer.sv through the stock OpenROAD flow
+on sky130hd and times the routed layout with extracted parasitics and a 5 % derate. They run from
+the rising edge at the clk pin, clock tree included, to each output pin with 20 fF of load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (ss, 1.60 V, 100 C)
+     - fast (ff, 1.95 V, -40 C)
+   * - Longest clock to output (samp)
+     - 2.51
+     - 0.86
+   * - Spread of the phase-state word, earliest bit to latest
+     - 0.74
+     - 0.22
+
+clkgen's first delay is the shortest time from a change of the word to the first phase line
+crossing half supply. We read it from the records of ``signoff sim`` runs of the ``clkgen`` bench
+in video on the schematic. It is 0.75 ns at ss_hot and 0.36 ns at ff_hot, both for pc at the c8
+decision, where pc rises at once. At the other boundaries pe, pa or their complements move first,
+after 0.93 ns at ss_hot and 0.59 ns at ff_hot.
+
+The first delay does not exceed the clock-to-output delays at either corner. Because the clock does
+not enter clkgen, the absolute delay only shifts the boundary, and the 2.75 ns of the bridges in
+simulation is longer than the routed sequencer gives at the slow corner. The spread of the word is
+what the first delay must cover, since the bench drives every bit at the same instant. It covers
+it at the fast corner (0.36 against 0.22 ns) and only just at the slow one (0.75 against 0.74 ns).
+The 0.75 ns case is pc at the c8 decision, where pc is the AND of first and samp, which both rise,
+so a late bit delays pc and cannot make it glitch. At every other boundary the first delay at
+ss_hot (0.93 ns) exceeds the spread. The clkgen bench does not model the spread.

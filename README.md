@@ -69,8 +69,15 @@ because its bench also holds undrawn cells (`signoff/pending`).
 
 The cycle-2 MDAC gain, the stills start-up at ss_cold and the OTA gain at swing at ss_hot are
 missed on the extracted core and stand in `signoff/pending` with their suspected causes. The
-power rows count every analog block on transistors. The sequencer's logic is not counted,
-because it runs in Icarus; its power will come from the flow's report.
+power rows count every analog block on transistors. The sequencer's logic is not counted in
+them, because it runs in Icarus.
+
+The `flow` bench takes the sequencer through the stock OpenROAD flow on sky130hd and reads its
+figures from the routed layout. A `signoff sim` run of it on commit 43b6a0d, outside the `.ci/run`
+above, gave no route violation and a worst slack of 0.723 ns at the slow corner and 0.095 ns at
+the fast one (hold in both, 5 % derate). The logic takes 40.8 µW at the typical corner at
+250 kS/s, with its switching activity recorded from the routed netlist in Icarus while it converts
+one uniformly drawn input in every conversion.
 
 ## Commands
 
@@ -80,6 +87,7 @@ because it runs in Icarus; its power will come from the flow's report.
 | `make convert` | one conversion run of eight DC inputs at 250 kS/s at the typical corner, with the code table printed |
 | `make layout` | draws the MDAC core leaves into build/gds with `$PYTHON_EXE` |
 | `make picture` | renders doc/layout.png from the drawn core |
+| `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (2 threads, about 6 minutes, under build/flow), with route violations, slack at the slow and fast corners, clock-to-output delays and logic power printed |
 | `make signoff` | `signoff run signoff/rajcyclicradix.toml`, every bench at every corner |
 | `make crossed` | the shortest bench of each block at crossed corners (benches/crossed.toml), outside CI |
 
@@ -95,7 +103,8 @@ The project needs these on the machine:
 - ngspice 45 with XSPICE d_cosim and its Icarus shim (`ivlng`), and Icarus Verilog 13.
 - Magic, netgen and KLayout, which `signoff` runs for DRC, LVS and extraction, and the klayout
   Python module in `$PYTHON_EXE` for the layout script.
-- The SKY130 PDK (sky130A) under `$PDK_ROOT`.
+- The SKY130 PDK (sky130A) under `$PDK_ROOT`, with the sky130_fd_sc_hd Liberty and Verilog models.
+- OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and a yosys that has `read_slang` built in.
 - Python 3 with numpy and pytest, which `make test` installs from requirements.txt.
 
 ## Sign-off
@@ -130,6 +139,9 @@ at (`ci_time` in `signoff/pending`). The specification rows cost 316 core-minute
 | comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.2 | 6 |
 | logic | 1 | 0.3 | 0.3 |
 
+The `flow` bench has not been part of a `.ci/run` yet. Its `signoff sim` run took 5.7 minutes
+on 2 threads.
+
 The planted CMFB fault reruns ota_loop at every corner in both modes, and the drawn-core
 configuration runs ota_loop once more on the same eight cases, so ota_loop costs about three
 times the figure above in a whole run.
@@ -142,6 +154,7 @@ times the figure above in a whole run.
 | `levels/` | mdac_core, subadc, adc_analog and adc_top netlists, with estimated loads for the wires outside the drawn core |
 | `layout/` | the klayout.db script of the MDAC core, the picture script and the one-unit reference cell |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow configuration, constraints, activity testbench and report script of the sequencer |
 | `benches/` | ngspice decks, their measurement scripts and the logic bench |
 | `tests/` | measurement tests, their cases, and the planted faults |
 | `doc/` | the design review, the phase generator's timing, the crossed-corner runs, the layout picture, and notes on design failures, whose figures come from block runs in scratch decks outside CI or `signoff sim` runs, made while each failure was found |
