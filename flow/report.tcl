@@ -9,6 +9,13 @@ read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]
 
+# CONSTRAINTS AND LIMITS
+# check_setup prints nothing when every port and endpoint is constrained.
+puts "check_setup begin"
+check_setup -verbose -no_input_delay -no_output_delay -multiple_clock -no_clock -unconstrained_endpoints -loops -generated_clocks
+puts "check_setup end"
+puts "figure electrical_violations [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count]}]"
+
 # WORST SLACK
 # One path is found for each path group, so the worst is taken over the groups.
 foreach scene {slow fast} {

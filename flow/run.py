@@ -52,7 +52,8 @@ def need(path):
 
 
 # ROUTE VIOLATIONS
-# Detailed-routing DRC errors and antenna violations, from the flow's own metrics.
+# Detailed-routing DRC errors and antenna violations, from the flow's own metrics. The report
+# adds slew and capacitance violations of the routed layout.
 def route_violations():
     route = json.loads(need(LOGS / "5_2_route.json").read_text())
     drc = route.get("detailedroute__route__drc_errors")
@@ -97,7 +98,11 @@ def report(libraries, activity):
         if name in figures:
             raise FlowError(f"figure {name} printed twice")
         figures[name] = value
-    wanted = ["slow_max_slack", "slow_min_slack", "fast_max_slack", "fast_min_slack",
+    setup = re.search(r"^check_setup begin\n(.*?)^check_setup end$", text, re.M | re.S)
+    if not setup or setup.group(1).strip():
+        raise FlowError(f"check_setup found unconstrained or unclocked paths (see {log})")
+
+    wanted = ["electrical_violations", "slow_max_slack", "slow_min_slack", "fast_max_slack", "fast_min_slack",
               "slow_clk_to_out", "fast_clk_to_out", "slow_word_spread", "fast_word_spread"]
     numbers = {}
     for name in wanted:
@@ -138,7 +143,7 @@ def main():
     print(f"flow and report took {(time.monotonic() - start) / 60:.1f} minutes")
     print(f"worst setup slack {numbers['slow_max_slack']:.3f} ns at slow, worst hold slack {numbers['fast_min_slack']:.3f} ns at fast")
     print(f"phase-state word spread {numbers['slow_word_spread']:.3f} ns at slow, {numbers['fast_word_spread']:.3f} ns at fast")
-    print(f"route_violations = {violations}")
+    print(f"route_violations = {violations + int(numbers['electrical_violations'])}")
     print(f"slack_slow_ns = {min(numbers['slow_max_slack'], numbers['slow_min_slack']):.3f}")
     print(f"slack_fast_ns = {min(numbers['fast_max_slack'], numbers['fast_min_slack']):.3f}")
     print(f"clk_to_out_slow_ns = {numbers['slow_clk_to_out']:.3f}")

@@ -186,6 +186,8 @@ module tb_sequencer;
         fail("reset does not hold the sample step");
       if (first !== 1'b0 || samp_held !== 1'b1 || res_held !== 1'b0)
         fail("reset does not clear the phase state");
+      if (code !== 10'd0)
+        fail($sformatf("code %0d in reset", code));
     end else if (rst_n === 1'b1 && reset_seen) begin
       phase = edge_count % 16;
       after_conversion = edge_count >= 16;
@@ -218,12 +220,14 @@ module tb_sequencer;
     end
   end
 
-  // Catch a reset that does not act at once.
+  // Catch a reset that does not act at once. The cleared code must then hold until the
+  // first done of a whole conversion.
   always @(negedge rst_n) begin
     reset_seen = 1'b1;
-    code_known = 1'b0;
+    code_known = 1'b1;
+    last_code  = 0;
     #1;
-    if (samp !== 1'b1 || amp !== 1'b0 || res !== 1'b0 || done !== 1'b0
+    if (samp !== 1'b1 || amp !== 1'b0 || res !== 1'b0 || done !== 1'b0 || code !== 10'd0
         || first !== 1'b0 || samp_held !== 1'b1 || res_held !== 1'b0)
       fail("asynchronous reset did not act");
   end
