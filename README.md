@@ -73,7 +73,7 @@ power rows count every analog block on transistors. The sequencer's logic is not
 them, because it runs in Icarus.
 
 The `flow` bench takes the sequencer through the stock OpenROAD flow on sky130hd and reads its
-figures from the routed layout. A `signoff sim` run of it on commit 43b6a0d, outside the `.ci/run`
+figures from the routed layout. A `signoff sim` run of it on commit af8b256, outside the `.ci/run`
 above, gave no route violation and a worst slack of 0.723 ns at the slow corner and 0.095 ns at
 the fast one (hold in both, 5 % derate). The logic takes 40.8 µW at the typical corner at
 250 kS/s, with its switching activity recorded from the routed netlist in Icarus while it converts
@@ -139,8 +139,8 @@ at (`ci_time` in `signoff/pending`). The specification rows cost 316 core-minute
 | comp_offset | 32 (30 mismatch samples, two common-mode rows) | under 0.2 | 6 |
 | logic | 1 | 0.3 | 0.3 |
 
-The `flow` bench has not been part of a `.ci/run` yet. Its `signoff sim` run took 5.7 minutes
-on 2 threads.
+The `flow` bench has not been part of a `.ci/run` yet. Its `signoff sim` runs on commits 43b6a0d
+and af8b256 took 5.7 and 4.9 minutes on 2 threads, with the same figures.
 
 The planted CMFB fault reruns ota_loop at every corner in both modes, and the drawn-core
 configuration runs ota_loop once more on the same eight cases, so ota_loop costs about three
