@@ -169,15 +169,15 @@ of the change, and at least 2.7 ns (ff_hot) after pe or pa has fallen at the sam
 Sequencer output delay
 ----------------------
 
-The clock-to-output delays below come from the ``flow`` bench (``signoff sim
-signoff/rajcyclicradix.toml flow``), which takes rtl/sequencer.sv through the stock OpenROAD flow
-on sky130hd and times the routed layout with extracted parasitics and a 5 % derate. They run from
-the rising edge at the clk pin, clock tree included, to each output pin with 20 fF of load.
+The clock-to-output delays below come from a ``signoff sim`` run of the ``flow`` bench on commit
+af8b256. The bench takes the sequencer through the stock OpenROAD flow on sky130hd and times the
+routed layout with extracted parasitics and a 5 % derate. The delays run from the rising edge at
+the clk pin, clock tree included, to each output pin with 20 fF of load.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure (ns)
      - slow (ss, 1.60 V, 100 C)
      - fast (ff, 1.95 V, -40 C)
    * - Longest clock to output (samp)
@@ -188,16 +188,17 @@ the rising edge at the clk pin, clock tree included, to each output pin with 20 
      - 0.22
 
 clkgen's first delay is the shortest time from a change of the word to the first phase line
-crossing half supply. We read it from the records of ``signoff sim`` runs of the ``clkgen`` bench
-in video on the schematic. It is 0.75 ns at ss_hot and 0.36 ns at ff_hot, both for pc at the c8
-decision, where pc rises at once. At the other boundaries pe, pa or their complements move first,
-after 0.93 ns at ss_hot and 0.59 ns at ff_hot.
+crossing half supply. A scratch script outside CI read it from the records of ``signoff sim`` runs
+of the ``clkgen`` bench in video on commit e6c06f6, on the schematic. It is 0.75 ns at ss_hot and
+0.36 ns at ff_hot, both for pc at the c8 decision, where pc rises at once. At the other boundaries
+pe, pa or their complements move first, after 0.93 ns at ss_hot and 0.59 ns at ff_hot. The project
+simulates no fast cold corner, so ff_hot stands for the flow's fast one.
 
 The first delay does not exceed the clock-to-output delays at either corner. Because the clock does
 not enter clkgen, the absolute delay only shifts the boundary, and the 2.75 ns of the bridges in
-simulation is longer than the routed sequencer gives at the slow corner. The spread of the word is
-what the first delay must cover, since the bench drives every bit at the same instant. It covers
-it at the fast corner (0.36 against 0.22 ns) and only just at the slow one (0.75 against 0.74 ns).
-The 0.75 ns case is pc at the c8 decision, where pc is the AND of first and samp, which both rise,
-so a late bit delays pc and cannot make it glitch. At every other boundary the first delay at
-ss_hot (0.93 ns) exceeds the spread. The clkgen bench does not model the spread.
+simulation is longer than the routed sequencer gives at the slow corner. What the first delay must
+cover is the spread of the word, which the bench does not model, since its bridges drive every bit
+at the same instant. It covers the spread at the fast corner (0.36 against 0.22 ns) and only just
+at the slow one (0.75 against 0.74 ns). The 0.75 ns case is pc at the c8 decision, where pc is the
+AND of first and samp, which both rise, so a late bit delays pc and cannot make it glitch. At every
+other boundary the first delay at ss_hot (0.93 ns) exceeds the spread.
