@@ -11,7 +11,6 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 WORK = ROOT / "build" / "flow"
 RESULTS = WORK / "results" / "sky130hd" / "sequencer" / "base"
 LOGS = WORK / "logs" / "sky130hd" / "sequencer" / "base"
-CELL_MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 THREADS = 2
 
 
@@ -66,9 +65,10 @@ def route_violations():
 # ACTIVITY
 # The routed netlist runs in Icarus with the kit's functional cell models.
 def record_activity():
+    cell_models = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     binary = WORK / "activity.vvp"
     sources = [ROOT / "flow" / "activity_tb.sv", need(RESULTS / "6_final.v"),
-               need(CELL_MODELS / "primitives.v"), need(CELL_MODELS / "sky130_fd_sc_hd.v")]
+               need(cell_models / "primitives.v"), need(cell_models / "sky130_fd_sc_hd.v")]
     run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-s", "activity_tb", "-o", str(binary),
          *map(str, sources)], WORK / "activity_compile.log")
     run(["vvp", "-n", str(binary)], WORK / "activity.log", cwd=WORK)
@@ -129,6 +129,9 @@ def report(libraries, activity):
 
 def main():
     start = time.monotonic()
+    for name in ["FLOW_HOME", "PDK_ROOT"]:
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
     if WORK.exists():
         shutil.rmtree(WORK)
     WORK.mkdir(parents=True)
