@@ -24,6 +24,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
 # Benches whose decks hold the drawn core simulate its extraction; the rest is schematic.
 CORE_CELLS = {"ota", "cmfb", "mdac_array"}
+DRAWN_LEVELS = {"adc_top", "adc_analog", "mdac_core"}
 SOURCE_OF_BENCH = {
     "model": "model",
     "logic": "RTL in Icarus",
@@ -40,22 +41,44 @@ def read_rows():
     return rows
 
 
-def bench_cells():
+def deck_subcircuits(deck):
+    """Subcircuits that a deck instantiates or includes, following its includes."""
+    found, text = set(), deck.read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".include":
+            path = (deck.parent / fields[1]).resolve()
+            found.add(path.stem)
+            if path.parent == deck.parent:
+                found |= deck_subcircuits(path)
+        elif fields[0][0] in "xX":
+            found.add([field for field in fields if "=" not in field][-1])
+    return found
+
+
+def bench_sources():
+    """Where each bench's figures come from, read from its deck's includes or its cell list."""
     config = tomllib.loads((ROOT / "signoff/rajcyclicradix.toml").read_text())
-    every = set(config["library"]["cells"])
-    cells = {}
+    sources = {}
     for bench in config.get("bench", []):
-        listed = bench.get("cell", every if "deck" in bench else [])
-        cells[bench["name"]] = {listed} if isinstance(listed, str) else set(listed)
-    return cells
-
-
-def source_of(bench, cells):
-    if bench in SOURCE_OF_BENCH:
-        return SOURCE_OF_BENCH[bench]
-    if cells.get(bench, set()) & CORE_CELLS:
-        return "extracted core, other blocks schematic"
-    return "schematic"
+        name = bench["name"]
+        if name in SOURCE_OF_BENCH:
+            sources[name] = SOURCE_OF_BENCH[name]
+            continue
+        if "deck" in bench:
+            drawn = bool(deck_subcircuits(ROOT / bench["deck"]) & (CORE_CELLS | DRAWN_LEVELS))
+        else:
+            drawn = bool(set(bench.get("cell", [])) & CORE_CELLS)
+        sources[name] = "extracted core, other blocks schematic" if drawn else "schematic"
+    return sources
 
 
 def read_values(run):
@@ -67,8 +90,13 @@ def read_values(run):
         for record in csv.DictReader(handle):
             if not record["value"]:
                 continue
-            corner, _, variant = record["where"].partition(" ")
+            where = record["where"].replace(",", " ").split()
+            corner, variant = where[0], " ".join(where[1:])
             values[record["row"]].append((corner, variant, float(record["value"])))
+
+    # video before stills, in the order printed within each
+    for entries in values.values():
+        entries.sort(key=lambda entry: "video=0" in entry[1])
     return values
 
 
@@ -95,7 +123,7 @@ def rst_table(header, lines):
     return "\n".join([rule, line(header), rule, *map(line, lines), rule])
 
 
-def characteristics(rows, values, cells):
+def characteristics(rows, values, sources):
     header = ["Row", "Limit", "Unit", *CORNERS, "Source"]
     lines = []
     for row in rows:
@@ -107,7 +135,7 @@ def characteristics(rows, values, cells):
         bench = row["figure"].split(".")[0]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append([name, limit_text(row), row.get("unit", ""),
-                      *[cell_text(by_corner[corner]) for corner in CORNERS], source_of(bench, cells)])
+                      *[cell_text(by_corner[corner]) for corner in CORNERS], sources.get(bench, "")])
     return rst_table(header, lines)
 
 
@@ -143,22 +171,31 @@ def save(figure, name, caption):
 
 
 def plot_residue(run, label):
+    data = load(model_folder(run, "tt"), "model_residue.csv")
     figure, axis = plt.subplots(figsize=(5, 3.4))
-    data = load(model_folder(run, "tt"), "residue.csv")
-    for digit in np.unique(data["digit"]):
-        pick = data["digit"] == digit
-        axis.plot(data["vin_v"][pick], data["residue_v"][pick], ".-", markersize=2, linewidth=0.8)
+    vref = 0.8
+    for digit in (-5, -3, -1, 1, 3, 5):
+        # ideal transfer over the input range where this digit is decided
+        low, high = (digit - 1) * vref / 6, (digit + 1) * vref / 6
+        low, high = max(low, -vref), min(high, vref)
+        inputs = np.linspace(low, high, 20)
+        axis.plot(inputs, 3 * inputs - digit * vref / 2, color="0.75", linewidth=0.8)
+    for cycle, marker in ((1, "o"), (2, "s")):
+        pick = data["cycle"] == cycle
+        name = "cycle 1" if cycle == 1 else "later cycle"
+        axis.plot(data["input_v"][pick], data["residue_v"][pick], marker, markersize=3, linestyle="none", label=name)
     axis.set_xlabel("input of the cycle (V, differential)")
     axis.set_ylabel("residue (V, differential)")
-    axis.set_title("Residue transfer of one cycle, 250 kS/s, tt")
+    axis.set_title("Residue transfer, 250 kS/s, tt")
+    axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    save(figure, "residue.png", f"extracted core, forced digits; {label}")
+    save(figure, "residue.png", f"extracted core with forced digits, ideal lines in grey; model bench at tt; {label}")
 
 
 def plot_linearity(run, label):
     figure, axes = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True)
     for corner in CORNERS:
-        data = load(model_folder(run, corner), "linearity.csv")
+        data = load(model_folder(run, corner), "model_linearity.csv")
         axes[0].plot(data["code"], data["dnl_lsb"], linewidth=0.6, label=corner)
         axes[1].plot(data["code"], data["inl_lsb"], linewidth=0.6, label=corner)
     axes[0].set_ylabel("DNL (LSB)")
@@ -172,12 +209,14 @@ def plot_linearity(run, label):
 
 
 def plot_spectrum(run, label):
+    data = load(model_folder(run, "tt"), "model_spectrum.csv")
+    samples = 2 * (len(data) - 1)
+    frequency = data["bin"] / samples * 250e3
     figure, axis = plt.subplots(figsize=(5, 3.2))
-    data = load(model_folder(run, "tt"), "spectrum.csv")
-    axis.plot(data["frequency_hz"] / 1e3, data["power_dbfs"], linewidth=0.6)
+    axis.plot(frequency / 1e3, data["level_dbc"], linewidth=0.6)
     axis.set_xlabel("frequency (kHz)")
-    axis.set_ylabel("power (dBFS)")
-    axis.set_title("Model output spectrum, 250 kS/s, tt")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title(f"Model output spectrum, 250 kS/s, {samples} samples, tt")
     axis.grid(alpha=0.3)
     save(figure, "spectrum.png", f"model; {label}")
 
@@ -216,13 +255,32 @@ def plot_timing(run, label):
     save(figure, "timing.png", f"extracted core, other blocks schematic; convert_video at tt; {label}")
 
 
+def flow_figures(run):
+    folders = sorted((run / "spec" / "flow").glob("*/command.log"))
+    if not folders:
+        raise SystemExit(f"no flow run in {run}")
+    figures = {}
+    for line in folders[0].read_text().splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            figures[name.strip()] = float(value)
+    wanted = ["logic_power_uw", "clk_to_out_slow_ns", "clk_to_out_fast_ns"]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise SystemExit(f"the flow run lacks {', '.join(missing)}")
+    lines = [["Logic power at 250 kS/s, typical corner (µW)", f"{figures['logic_power_uw']:.1f}"],
+             ["Sequencer clock to output, slow corner (ns)", f"{figures['clk_to_out_slow_ns']:.3f}"],
+             ["Sequencer clock to output, fast corner (ns)", f"{figures['clk_to_out_fast_ns']:.3f}"]]
+    return rst_table(["Routed sequencer (OpenROAD flow)", "Value"], lines)
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     run, label = Path(sys.argv[1]), sys.argv[2]
     rows = read_rows()
     values = read_values(run)
-    cells = bench_cells()
+    sources = bench_sources()
 
     (DOC / "plots").mkdir(exist_ok=True)
     plot_timing(run, label)
@@ -233,7 +291,9 @@ def main():
     text = [".. Generated by doc/datasheet.py from the spec/values.csv and model outputs of",
             f"   {label}. Do not edit by hand.", "",
             f"The figures below come from {label}. Pairs are video / stills where a row has both modes.", "",
-            characteristics(rows, values, cells), "", descriptions(rows), ""]
+            characteristics(rows, values, sources), "",
+            "mdac_gain gives cycle 1 and the later cycle in video, then the same in stills.", "",
+            flow_figures(run), "", descriptions(rows), ""]
     (DOC / "datasheet_tables.rst").write_text("\n".join(text))
     print(f"wrote {DOC / 'datasheet_tables.rst'} and 4 plots")
 
