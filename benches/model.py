@@ -218,34 +218,40 @@ def residue_points(path, inputs):
 
 
 def fit_residue(points):
-    """Least squares of r = g_k x - L(c) - o_k + a2 r^2 + a3 r^3, with o_later = 0.
+    """The model's gains, offset, levels and residue curve from the residue record.
 
-    The compression terms are written in the measured residue, so the fit stays linear.
-    Returns the model's gain, offset, levels and curve, and the fit error of each point.
+    Residues within the ideal bound of Vref/2 give the straight part, r = g_k x - L(c) - o_k
+    with o_later = 0, by least squares. What the larger residues miss of it gives the curve,
+    T(u) = u + a2 u^2 + a3 u^3 with u the straight part. Returns the parameters and the fit
+    error of every point.
     """
     points = np.array(points, float)
     cycle, x, digit, residue = points.T
     first = cycle == 1
-    matrix = np.zeros((len(points), 2 + len(DIGITS) + 1 + 2))
+    matrix = np.zeros((len(points), 2 + len(DIGITS) + 1))
     matrix[first, 0] = x[first]
     matrix[~first, 1] = x[~first]
     for column, value in enumerate(DIGITS, 2):
         matrix[digit == value, column] = -1
-    matrix[first, 2 + len(DIGITS)] = -1
-    matrix[:, -2] = residue ** 2
-    matrix[:, -1] = residue ** 3
-    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
-        raise measure.MeasureError("the residue record does not determine the residue curve")
-    solution = np.linalg.lstsq(matrix, residue, rcond=None)[0]
-    error = matrix @ solution - residue
-    square, cube = solution[-2], solution[-1]
+    matrix[first, -1] = -1
+    small = np.abs(residue) <= VREF / 2
+    if np.linalg.matrix_rank(matrix[small]) < matrix.shape[1]:
+        raise measure.MeasureError("the small residues of the record do not determine the gains and levels")
+    solution = np.linalg.lstsq(matrix[small], residue[small], rcond=None)[0]
+    straight = matrix @ solution
 
-    # T(u) = u + a2 u^2 + a3 u^3 over the residue range, u the linear part
+    # CURVE
+    large = ~small
+    if np.count_nonzero(large) < 4:
+        raise measure.MeasureError("the residue record holds too few large residues for the curve")
+    bend = np.column_stack([straight[large] ** 2, straight[large] ** 3])
+    square, cube = np.linalg.lstsq(bend, residue[large] - straight[large], rcond=None)[0]
+    error = straight + square * straight ** 2 + cube * straight ** 3 - residue
     curve_u = np.linspace(-1.2, 1.2, 97)
     curve_r = curve_u + square * curve_u ** 2 + cube * curve_u ** 3
     parameters = {
         "gain": [float(solution[0]), float(solution[1])],
-        "offset_v": [float(solution[2 + len(DIGITS)]), 0.0],
+        "offset_v": [float(solution[-1]), 0.0],
         "levels_v": {str(value): float(level) for value, level in zip(DIGITS, solution[2:2 + len(DIGITS)])},
         "curve": {"u": curve_u.tolist(), "r": curve_r.tolist()},
     }
