@@ -189,7 +189,6 @@ wrdata residue.txt {saved}
     return text, inputs
 
 
-
 def residue_points(path, inputs):
     """Held residues of the record: (cycle, input to the cycle, digit, residue) for every cycle."""
     names = ["v(vinp)", "v(vinn)", "v(outp)", "v(outn)", "v(pa)", "v(samp)", "v(res)", "v(vdd)"]
@@ -263,7 +262,7 @@ def fit_residue(points):
 # five sit on one ladder with the taps' wire loads. The input at the first high decision is
 # the threshold at the corner, ladder and systematic offset included.
 THRESHOLD_SPAN_V = 0.06
-THRESHOLD_RAMP_S = 6e-6
+THRESHOLD_RAMP_S = 3e-6
 STROBE_S = 50e-9
 TAPS = [("tap1", "tap5"), ("tap2", "tap4"), ("vcm", "vcm"), ("tap4", "tap2"), ("tap5", "tap1")]
 
@@ -468,14 +467,10 @@ def boltzmann_energy(temperature):
 
 
 # TRANSISTOR CONVERSION
-# The converter deck body of convert_video on the two end inputs; the last code needs two
-# clocks after the nominal stop for its done pulse to end.
+# The converter deck body of convert_video on the two end inputs.
 def convert_deck(netlists, sequencer):
     body = (ROOT / "benches" / "convert_body.sp").read_text()
     body = re.sub(r"(?m)^\.include.*$", "", body)
-    body = body.replace(".param tstop={(6 + 16*nconv)*tclk}", ".param tstop={(8 + 16*nconv)*tclk}")
-    if "(8 + 16*nconv)" not in body:
-        raise measure.MeasureError("convert_body.sp no longer sets tstop as this bench expects")
     values = list(CONVERT_INPUTS) + [CONVERT_INPUTS[-1]] * (8 - len(CONVERT_INPUTS))
     inputs = " ".join(f"vin{index}={value}" for index, value in enumerate(values))
     netlists = netlists.replace("$ROOT/build/rtl/sequencer.vvp", str(sequencer))
