@@ -219,7 +219,7 @@ def residue_points(path, inputs):
 def fit_residue(points):
     """The model's gains, offset, levels and residue curve from the residue record.
 
-    Residues within the ideal bound of Vref/2 give the straight part, r = g_k x - L(c) - o_k
+    Points whose ideal residue lies within Vref/2 give the straight part, r = g_k x - L(c) - o_k
     with o_later = 0, by least squares. What the larger residues miss of it gives the curve,
     T(u) = u + a2 u^2 + a3 u^3 with u the straight part. Returns the parameters and the fit
     error of every point.
@@ -233,7 +233,8 @@ def fit_residue(points):
     for column, value in enumerate(DIGITS, 2):
         matrix[digit == value, column] = -1
     matrix[first, -1] = -1
-    small = np.abs(residue) <= VREF / 2
+    # chosen by the ideal residue, so that a circuit fault cannot move a point between the parts
+    small = np.abs(3 * x - digit * VREF / 2) <= VREF / 2
     if np.linalg.matrix_rank(matrix[small]) < matrix.shape[1]:
         raise measure.MeasureError("the small residues of the record do not determine the gains and levels")
     solution = np.linalg.lstsq(matrix[small], residue[small], rcond=None)[0]
