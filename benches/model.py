@@ -190,7 +190,7 @@ wrdata residue.txt {saved}
 
 
 def residue_points(path, inputs):
-    """Held residues of the record: (cycle, input to the cycle, digit, residue) for every cycle."""
+    """Held residues of the record: (cycle, input to the cycle, digit, residue, planned residue) for every cycle."""
     names = ["v(vinp)", "v(vinn)", "v(outp)", "v(outn)", "v(pa)", "v(samp)", "v(res)", "v(vdd)"]
     table = measure.read_table(path, names)
     moment = table["time"]
@@ -208,10 +208,12 @@ def residue_points(path, inputs):
         raise measure.MeasureError("the sampled inputs of the residue record are not the planned ones")
     residues = measure.value_at(moment, output, held - 1e-9).reshape(count, CYCLES)
     points = []
-    for number, (first, _, later) in enumerate(RESIDUE_PLAN):
+    for number, (first, planned, later) in enumerate(RESIDUE_PLAN):
         previous = vin[number]
         for cycle, digit in enumerate((first, *later), 1):
-            points.append((cycle, float(previous), digit, float(residues[number, cycle - 1])))
+            if cycle > 1:
+                planned = 3 * planned - digit * VREF / 2
+            points.append((cycle, float(previous), digit, float(residues[number, cycle - 1]), planned))
             previous = residues[number, cycle - 1]
     return points
 
@@ -219,13 +221,13 @@ def residue_points(path, inputs):
 def fit_residue(points):
     """The model's gains, offset, levels and residue curve from the residue record.
 
-    Points whose ideal residue lies within Vref/2 give the straight part, r = g_k x - L(c) - o_k
+    Points whose planned residue lies within Vref/2 give the straight part, r = g_k x - L(c) - o_k
     with o_later = 0, by least squares. What the larger residues miss of it gives the curve,
     T(u) = u + a2 u^2 + a3 u^3 with u the straight part. Returns the parameters and the fit
     error of every point.
     """
     points = np.array(points, float)
-    cycle, x, digit, residue = points.T
+    cycle, x, digit, residue, planned = points.T
     first = cycle == 1
     matrix = np.zeros((len(points), 2 + len(DIGITS) + 1))
     matrix[first, 0] = x[first]
@@ -233,8 +235,8 @@ def fit_residue(points):
     for column, value in enumerate(DIGITS, 2):
         matrix[digit == value, column] = -1
     matrix[first, -1] = -1
-    # chosen by the ideal residue, so that a circuit fault cannot move a point between the parts
-    small = np.abs(3 * x - digit * VREF / 2) <= VREF / 2
+    # chosen by plan, so that a circuit fault cannot move a point between the parts
+    small = np.abs(planned) <= VREF / 2
     if np.linalg.matrix_rank(matrix[small]) < matrix.shape[1]:
         raise measure.MeasureError("the small residues of the record do not determine the gains and levels")
     solution = np.linalg.lstsq(matrix[small], residue[small], rcond=None)[0]
@@ -566,7 +568,7 @@ rusage time totiter traniter tranpoints
 
     # DATA FOR PLOTS
     write_csv(folder / "model_residue.csv", ["cycle", "input_v", "digit", "residue_v", "fit_error_v"],
-              [(cycle, x, digit, residue, float(miss)) for (cycle, x, digit, residue), miss in zip(points, error)])
+              [(cycle, x, digit, residue, float(miss)) for (cycle, x, digit, residue, _), miss in zip(points, error)])
     write_csv(folder / "model_curve.csv", ["linear_v", "residue_v"],
               zip(fitted["curve"]["u"], fitted["curve"]["r"]))
     write_csv(folder / "model_linearity.csv", ["code", "dnl_lsb", "inl_lsb"],

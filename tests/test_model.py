@@ -171,6 +171,6 @@ def test_bad_parameters_fail(name):
 
 
 def test_too_few_residues_fail():
-    points = [(1, 0.1, 1, 0.1)] * 5
+    points = [(1, 0.1, 1, 0.1, 0.1)] * 5
     with pytest.raises(measure.MeasureError):
         bench.fit_residue(points)
