@@ -178,7 +178,9 @@ The DNL follows the interstage error, the gain of a cycle against the spacing of
 that the later cycles assume. At tt and ss_hot it is 0.2 % in cycle 1 and under 0.1 % later.
 At ss_cold the later cycles amplify by 3.0247 against a spacing of 3.0000 (0.83 %), and at
 ff_hot by 2.9852 against 2.9925 (-0.24 %), so model_dnl is missed there. This is the later-cycle
-gain error that the mdac bench reports (`signoff/pending`, mdac_gain). The two benches split the
+gain error that the mdac bench reports (`signoff/pending`, mdac_gain). At ss_cold it is the
+whole cause, while at ff_hot 0.56 LSB remains with the gains set to the spacing (failure note
+Model DNL at ss_cold and ff_hot). The two benches split the
 residue differently: the mdac bench fits each cycle's gain with the levels of cycle 1 and no
 offset of its own, while the model fits one set of levels, an offset for cycle 1 and a gain for
 each, so their gains differ by up to 0.4 %. The interstage error, which sets the DNL, is the
