@@ -31,7 +31,7 @@ HALF_UNITS_SAMPLE = 6           # five DAC half-units and the one held at vcm, p
 HALF_UNITS_FEEDBACK = 2
 
 COMPARATOR_SIGMA_V = 12e-3      # the specification's limit on the comparator offset sigma
-SEED = 20261221
+SEED = 1
 
 
 def ideal_parameters():
