@@ -199,8 +199,9 @@ The bench takes 7.3 to 9.1 minutes a corner on one core, of which the residue re
 to 337 s and the transistor conversion 162 to 204 s.
 
 With tests/faults/dac_reference.patch applied to a copy of the project and the layout drawn
-again, the model bench at tt read dnl_lsb = 10.56 (`signoff sim`, an earlier residue record of
-eight mini-conversions).
+again, the model bench at tt read dnl_lsb = 12.49 and sndr_db = 14.85 (`signoff sim` on commit
+3fe682d). The residues then miss their fit by up to 129 mV, and the fitted levels carry the
+0.4 V error of the faulty unit.
 
 Tests
 -----
