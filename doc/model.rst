@@ -102,7 +102,7 @@ Results
 -------
 
 The figures below come from `signoff sim` runs of the model bench, one a corner, on commit
-2d573ab in video, with the MDAC core extracted and the other blocks on their schematics. The
+7836d1f in video, with the MDAC core extracted and the other blocks on their schematics. The
 model's own figures use the noise estimate above.
 
 .. list-table::
@@ -114,30 +114,30 @@ model's own figures use the noise estimate above.
      - ss_hot
      - ff_hot
    * - SNDR (dB), limit 55, stretch 58
-     - 60.53
-     - 56.90
-     - 60.34
+     - 60.47
+     - 57.21
+     - 60.24
      - 58.62
    * - largest DNL (LSB), limit 0.5
-     - 0.211
-     - 1.068 (missed)
-     - 0.275
-     - 0.826 (missed)
+     - 0.342
+     - 1.227 (missed)
+     - 0.243
+     - 0.763 (missed)
    * - largest INL (LSB)
-     - 0.381
-     - 1.199
-     - 0.338
-     - 0.793
+     - 0.376
+     - 1.275
+     - 0.408
+     - 0.798
    * - code difference, model to transistors (LSB), limit 2
      - 1
      - 0
-     - 1
+     - 0
      - 2
    * - transistor codes / model codes at codes 32 and 991
      - 30, 991 / 30, 990
      - 30, 991 / 30, 991
-     - 30, 991 / 31, 991
-     - 28, 991 / 30, 990
+     - 30, 991 / 30, 991
+     - 28, 991 / 30, 991
    * - g_1 / g_2
      - 3.0049 / 2.9977
      - 3.0043 / 3.0247
@@ -169,18 +169,19 @@ model's own figures use the noise estimate above.
      - 5.3
      - 9.3
    * - bench run time (minutes)
+     - 8.3
+     - 8.3
      - 8.4
-     - 7.3
      - 8.8
-     - 9.1
 
 The DNL follows the interstage error, the gain of a cycle against the spacing of the DAC levels
 that the later cycles assume. At tt and ss_hot it is 0.2 % in cycle 1 and under 0.1 % later.
 At ss_cold the later cycles amplify by 3.0247 against a spacing of 3.0000 (0.83 %), and at
 ff_hot by 2.9852 against 2.9925 (-0.24 %), so model_dnl is missed there. This is the later-cycle
 gain error that the mdac bench reports (`signoff/pending`, mdac_gain). At ss_cold it is the
-whole cause, while at ff_hot 0.56 LSB remains with the gains set to the spacing (failure note
-Model DNL at ss_cold and ff_hot). The two benches split the
+whole cause, while at ff_hot 0.51 LSB remains with the later gain set to the spacing (failure
+note Model DNL at ss_cold and ff_hot). The random comparator offsets of the fixed seed reach
+-29 mV on the +Vref/3 comparator, so residues reach about 0.49 V and the curve T counts. The two benches split the
 residue differently: the mdac bench fits each cycle's gain with the levels of cycle 1 and no
 offset of its own, while the model fits one set of levels, an offset for cycle 1 and a gain for
 each, so their gains differ by up to 0.4 %. The interstage error, which sets the DNL, is the
@@ -195,8 +196,8 @@ smooth estimate over the large residues, not an exact one.
 The threshold ramp reads din when q rises, so each threshold is read up to 2 mV high, far
 inside the 133 mV that the redundancy absorbs.
 
-The bench takes 7.3 to 9.1 minutes a corner on one core, of which the residue record takes 263
-to 337 s and the transistor conversion 162 to 204 s.
+The bench takes 8.3 to 8.8 minutes a corner on one core, of which the residue record takes 291
+to 314 s and the transistor conversion 170 to 185 s, with other simulations sharing the machine.
 
 With tests/faults/dac_reference.patch applied to a copy of the project and the layout drawn
 again, the model bench at tt read dnl_lsb = 12.49 and sndr_db = 14.85 (`signoff sim` on commit
