@@ -30,7 +30,11 @@ xpbs srcm speedb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 xpb2 vbpc vbpc srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * NMOS LINES FED FROM VBP
+* vbnc carries the video current in both modes. Its line holds about 10 pF of cascode gates,
+* which a quarter current could not charge before the first conversion in stills.
 xpc1 srcc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xpc3 srcx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ three more fingers in stills
+xpcs srcc speed srcx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in stills, a few mV drop
 xpc2 vbnc vbpc srcc vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
 xpd1 srcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
 xpd2 vbref vbpc srcd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
@@ -38,10 +42,9 @@ xpe1 srce vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10
 xpe2 vbn vbpc srce vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
 
 * VBNC LOW-VOLTAGE CASCODE BIAS
-* Same scheme as vbpc, sink Vds 0.23 to 0.30 V.
-xnc3 sinkm vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xnc1, shorted in video
-xnc1 sinkc vbnc sinkm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
-xncs sinkm speed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass, a few mV drop
+* Same scheme as vbpc at the video current, sink Vds 0.23 to 0.30 V. In stills the OTA
+* cascodes run at a quarter of that, so their sinks get about 40 mV more.
+xnc1 sinkc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.75 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for triode
 xnc2 vbnc vbnc sinkc vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two fingers of the OTA NMOS cascode
 
 * VBREF SINK REPLICA
