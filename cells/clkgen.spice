@@ -23,11 +23,13 @@ xi_reset rst_n reset_p vdd vss clkgen_inv
 
 * BOUNDARY TIMER
 * timed rises a set time after first rises, chosen by speed, and ends the Cf reset.
-* Only the selected timer runs, to save the charge of the idle one.
+* Only the selected timer runs, to save the charge of the idle one. At a quarter bias the OTA
+* slews back from a residue for about 70 ns and then rings for about 120 ns more, so the
+* stills reset lasts about 250 ns at tt, well above its 80 ns minimum.
 xg_run_video first_p speed_p run_video_n vdd vss clkgen_nand2
 xg_run_stills first_p speed_n run_stills_n vdd vss clkgen_nand2
 xt_video run_video_n done_video vdd vss clkgen_timer rl=255 cw=7 cl=4 nf=1
-xt_stills run_stills_n done_stills vdd vss clkgen_timer rl=300 cw=21 cl=4 nf=3
+xt_stills run_stills_n done_stills vdd vss clkgen_timer rl=300 cw=63 cl=4 nf=9
 xg_sel1 done_video speed_p sel_video_n vdd vss clkgen_nand2
 xg_sel2 done_stills speed_n sel_stills_n vdd vss clkgen_nand2
 xg_sel3 sel_video_n sel_stills_n timed vdd vss clkgen_nand2
