@@ -5,16 +5,48 @@ ss_cold in video and 2.9811, 2.9845 and 2.9852 at tt, ss_hot and ff_hot in still
 `signoff run` of commit aa85070. Cycle 1 stayed within 3.00055 to 3.00563. On the schematic at
 tt the same OTA had read 2.9995 and 3.0009 in video.
 
-Cycle 2 follows a resample phase and a Cf reset. The extracted summing nets carry 93 to 97 fF
-to the supplies against the 5 fF that the schematic's wire estimates gave, which slows the
-reset, and the OTA notes report 1 to 2 mV left across Cf when pz opens. We suspect this, but
-have not shown it yet. The cycle-1 gain moved up by about 0.2 %, which matches the 0.95 to
-1.17 fF that the extraction shows between each side's top plates and its own bottom plates, a
-capacitance that adds to Cs alone.
-
 The gain of cycle 2 was also sensitive to the time step on the schematic: at tt in video the
 old OTA read 3.0086, 2.9941 and 2.9987 at 5, 2 and 1 ns, and the gain-boosted one 3.0009,
 2.9985 and 2.9992 (scratch copies of the mdac deck outside CI). Stills at a 20 ns step read
 3.011, and 3.0047 at 5 ns, so the deck now takes 5 ns in both modes.
 
-Not fixed yet; the row stands in `signoff/pending`.
+## Cause
+
+Cycle 2 follows a resample phase and a Cf reset, and cycle 1 follows the sample step, in which
+pz is high for two periods. We reran the bench's own deck at tt in stills outside CI with the
+summing nodes, the top-plate nets and the phases saved, and read each conversion at the edges
+of the reset and at the end of amplify (extracted core, commit e6c06f6). It gave 2.98111 again.
+
+| Quantity (differential) | Cycle 1 | Cycle 2 |
+|---|---|---|
+| Voltage across Cf when pz opens (mV) | -4.4 to +1.0, most near +0.1 | -5.7 to +3.7, not in step with the residue |
+| Summing nodes when pz opens (mV) | -0.06 to -0.11 | +4.5 to +8.9 after a positive residue, -4.6 to -9.6 after a negative one, +86 and -68 after ±0.75 V |
+| Summing nodes at the end of amplify (mV) | within ±0.03 | within ±0.03 |
+| Output drift over the last 100 ns of amplify (mV) | under 0.03 | under 0.03 |
+
+Cf itself is reset well, and the amplify phase settles in both cycles. What differs is where
+the reset leaves the summing nodes. Their own capacitance, about 97 fF of extracted wiring
+against the supplies plus the OTA's input gates, holds charge in proportion to the summing-node
+voltage when pz opens, and at the end of amplify that voltage is back at zero. The difference
+reaches the output through Cf, about 0.7 times the summing-node voltage, which gives -1.9 % of
+the held residue, or a gain of 2.981.
+
+In stills the reset lasted 100 ns. The OTA slewed back from a residue of 0.345 V at a quarter of
+the bias for 70 ns and was then ringing, at +7 mV when pz opened. In video at ss_cold the reset
+lasted 24 ns, the outputs were back after 17 ns and then swung past zero, to -10.6, +4.7, -6.4
+and +9.5 mV at the opening of pz for the first four conversions, opposite in sign to the residue,
+so the gain came out above 3. A scratch rerun of the first four conversions at tt in stills with
+reltol 1e-4, and one with a 1 ns step, showed the same summing-node voltages and errors of -10 to
+-11 mV on a residue of 0.345 V, so the effect is not a tolerance artifact.
+
+## Attempts
+
+| Change | Run | Cycle 1 | Cycle 2 |
+|---|---|---|---|
+| none | `signoff run` of commit aa85070, tt, stills | 3.0040 | 2.9811 |
+| stills reset from 100 ns to 253 ns at tt (stills timer gate from 21 to 63 µm) | scratch rerun, tt, stills, four conversions | | summing nodes within ±1.1 mV when pz opens |
+| the same, with the bias change of the start-up note | `signoff sim` mdac, tt, stills, commit 866120b | 3.0033 | 2.9959 |
+
+The longer stills reset leaves 720 ns of amplify at 1 MHz, and the cycle-1 gain moved by
+-0.02 %. The video reset cannot grow in the same way, because the boundary at ss_cold already
+takes 35.9 ns of the 40 ns allowed.

@@ -23,3 +23,41 @@ The boosters are back, on a loop that now has margin in the reset, and the NMOS 
 | ff_hot | 86.8 / 89.4 | 83.4 / 86.7 |
 
 The figures are from `signoff sim` runs of ota_loop on the schematic (gain_db and gain_swing_db). The weakest point is ss_hot in video, where the boosted PMOS cascode has 0.12 V at 1.31 V out.
+
+## Extracted core at ss_hot in video
+
+On the extracted core the gain at ±0.4 V a side reads 78.45 dB at ss_hot in video (`signoff run`
+of commit 03aa349), and 78.47 dB with the bias of commit 797e265, whose vbnc change moves the
+video bias by a few millivolts only (`signoff sim` ota_loop at ss_hot, commit 866120b). Stills
+read 84.33 dB there, against 85.4 dB before, because the stills sinks now get about 40 mV more
+Vds and the NMOS cascodes that much less.
+
+The operating point of the swing case, printed per finger from a scratch copy of the bench's
+op_swing deck, shows where the gain goes. The output common mode sits 25 mV above vcm at full
+swing (7 mV at zero swing), because the refresh has not pulled it back when the bench freezes the
+CMFB after eight clocks of amplify, so the high output is at 1.325 V.
+
+| Device (per finger) | Vds (V) | Vdsat (V) | gds (µS) |
+|---|---|---|---|
+| PMOS cascode, high output | 0.100 | 0.093 | 2.86 |
+| PMOS cascode, low output | 0.899 | 0.089 | 0.13 |
+| PMOS folding source | 0.195 | 0.142 | 1.15 |
+| NMOS cascode, low output | 0.232 | 0.099 | 0.19 |
+| NMOS cascode, high output | 1.028 | 0.097 | 0.07 |
+| NMOS sink | 0.295 | 0.113 | 0.25 |
+
+The boosted PMOS side of the high output and the NMOS side of the low output are the two weak
+resistances, roughly 40 MΩ and 60 MΩ. Scratch runs of the ota_loop script outside CI at ss_hot in
+video, with the bias cell changed in the assembled netlist, gave:
+
+| Change | Gain at ±0.4 V (dB) | Gain at zero swing (dB) | Output common mode (mV) |
+|---|---|---|---|
+| none | 78.47 | 89.07 | 7.09 |
+| vbpc triode device 0.35 µm long instead of 0.5 µm (lower folding drop) | 78.93 | 87.24 | 14.50 |
+| vbnc triode device 1.3 µm long instead of 1.75 µm (less sink Vds) | 78.15 | 87.15 | 7.17 |
+| vbnc triode device 2.3 µm long (more sink Vds) | 77.65 | 90.14 | 7.04 |
+| the first and the third together | 78.30 | 88.17 | 14.41 |
+
+The sink and NMOS cascode split is at its best as drawn. A lower folding drop helps the PMOS
+cascode but also raises the output common mode, which takes back part of the headroom, and it
+does not reach 79 dB. None of these was kept, and the row stays in `signoff/pending`.
