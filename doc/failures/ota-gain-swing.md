@@ -46,8 +46,9 @@ CMFB after eight clocks of amplify, so the high output is at 1.325 V.
 | NMOS cascode, high output | 1.028 | 0.097 | 0.07 |
 | NMOS sink | 0.295 | 0.113 | 0.25 |
 
-The boosted PMOS side of the high output and the NMOS side of the low output are the two weak
-resistances, roughly 40 MΩ and 60 MΩ. Scratch runs of the ota_loop script outside CI at ss_hot in
+The PMOS cascode of the high output is only 7 mV above its Vdsat and has 20 times the gds of
+its partner, and the NMOS cascode of the low output has about three times its partner's, so
+these two sides set the gain. Scratch runs of the ota_loop script outside CI at ss_hot in
 video, with the bias cell changed in the assembled netlist, gave:
 
 | Change | Gain at ±0.4 V (dB) | Gain at zero swing (dB) | Output common mode (mV) |
