@@ -9,3 +9,7 @@ in stills dropped from 82 dB to 77 dB.
 Each triode device now has a second one in series, twice as long, shorted by a switch
 on speed in video. In stills the resistance triples and the drop returns to about
 0.28 V, which gives 83 dB at zero swing and 79 dB at ±0.4 V per side at tt.
+
+The vbnc generator no longer needs its switched device, because its branch now carries the
+video current in both modes (see the note on the first stills conversion at ss_cold). Only the
+vbpc generator keeps the switched pair.
