@@ -89,7 +89,8 @@ bench drives clkgen through the sequencer in d_cosim and the same bridges as adc
 each main phase line and its complement and 100 fF on pc, p1/p2 and pst. It runs four clocks of
 reset, one conversion and three steps of the next. Times are in ns at half supply. The boundary is
 taken from the rising clock edge to the rise of pa, so it includes the bridge delay. The Cf reset
-is the time pz stays high after ps or pr has fallen.
+is the time pz stays high after ps or pr has fallen. The stills columns were run again on commit
+866120b, which lengthened the stills reset.
 
 .. list-table::
    :header-rows: 1
@@ -107,41 +108,41 @@ is the time pz stays high after ps or pr has fallen.
      - 0.92
      - 0.82
      - 0.38
-     - 0.54
-     - 0.92
+     - 0.55
+     - 0.93
      - 0.39
    * - Clock edge to pa rise, longest
      - 37.1
      - 35.9
      - 42.2
      - 34.9
-     - 110.2
-     - 99.7
-     - 105.4
+     - 313.0
+     - 275.7
+     - 302.4
    * - Cf reset, shortest
      - 26.9
      - 22.6
      - 29.4
      - 26.0
-     - 99.0
-     - 85.0
-     - 95.9
+     - 250.8
+     - 212.3
+     - 244.9
    * - pa fall to pe or pr rise
      - 2.67
      - 3.88
      - 3.67
      - 2.34
      - 2.73
-     - 3.81
+     - 3.82
      - 2.48
    * - Shortest pulse on a phase line
      - 26.9
      - 22.6
      - 29.1
      - 26.0
-     - 99.0
-     - 85.0
-     - 95.9
+     - 250.8
+     - 212.3
+     - 244.9
    * - Largest excursion outside the rails (V)
      - 0.096
      - 0.119
@@ -160,7 +161,9 @@ longest boundary, 42 ns from the clock edge or 39 ns from the change of the word
 after the next change of the word, so amplify still lasts 211 ns there. The 40 ns limit is set for
 ss_cold, where the boundary is 36 ns. The Cf reset is shortest at ss_cold, where the timer is
 shortest and the gates before it are slowest. The video timer is sized for 22.6 ns there, against
-the 20 ns needed, and the stills timer for 85 ns against 80 ns.
+the 20 ns needed. The stills timer gives 212 ns there against the 80 ns needed, because the OTA
+at a quarter bias takes about 200 ns to slew back from a residue and stop ringing (see the note on
+the later-cycle gain on the extracted core).
 
 p1 and p2 start to move 3.2 to 7.2 ns after parity changes, the delay differing with the direction
 of the change, and at least 2.7 ns (ff_hot) after pe or pa has fallen at the same edge.
