@@ -46,7 +46,19 @@ reltol 1e-4, and one with a 1 ns step, showed the same summing-node voltages and
 | none | `signoff run` of commit aa85070, tt, stills | 3.0040 | 2.9811 |
 | stills reset from 100 ns to 253 ns at tt (stills timer gate from 21 to 63 µm) | scratch rerun, tt, stills, four conversions | | summing nodes within ±1.1 mV when pz opens |
 | the same, with the bias change of the start-up note | `signoff sim` mdac, tt, stills, commit 866120b | 3.0033 | 2.9959 |
+| the same | `signoff sim` mdac, ss_hot, stills, commit 866120b | 3.0005 | 2.9963 |
+| the same | `signoff sim` mdac, ff_hot, stills, commit 866120b | 3.0057 | 2.9979 |
+| video reset from 24 ns to 26.9 ns at ss_cold (video timer resistor 290 µm instead of 255 µm) | scratch rerun, ss_cold, video, four conversions | | summing nodes at -6.9, -0.9, +0.6 and +6.8 mV when pz opens |
+| video reset 30.4 ns at ss_cold (resistor 330 µm) | scratch rerun, ss_cold, video, four conversions | | +0.2, -3.7, +3.8 and -0.8 mV |
 
-The longer stills reset leaves 720 ns of amplify at 1 MHz, and the cycle-1 gain moved by
--0.02 %. The video reset cannot grow in the same way, because the boundary at ss_cold already
-takes 35.9 ns of the 40 ns allowed.
+The longer stills reset leaves about 700 ns of amplify at 1 MHz, and the cycle-1 gain moved by
+-0.02 % at tt. Stills now meet the limit at the corners run, though tt is 0.14 % low, which is
+outside the 0.10 % budget, and most of what is left is an offset of about -6 mV in cycle 2 that
+the gain fit does not see.
+
+The video reset cannot grow in the same way. The OTA rings with a period of about 20 ns and an
+amplitude of about 10 mV after it has slewed back, so a few more nanoseconds only move the phase
+at which pz opens, and the 30 ns that would begin to help take the boundary at ss_cold past
+40 ns (35.9 ns now). The video row stays in `signoff/pending`. What is left to try is a reset
+that does not ring (more margin in the reset loop, or a pz switch with less resistance, since the
+summing node lags the output by 13 mV while it slews) and less capacitance on the summing nets.
