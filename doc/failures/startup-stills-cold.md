@@ -51,3 +51,19 @@ fingers join it through a PMOS switch in stills, and the extra triode device tha
 video is gone. vbnc then settles by 6 µs at ss_cold. In stills it sits about 40 mV higher than
 before (0.920 V against 0.883 V at ss_cold), which gives the sinks that much more Vds. vbref and
 the sinks' current are unchanged, and stills draw 1.9 µA more.
+
+## Runs after the fix
+
+`signoff sim` runs of the startup bench on commit 866120b, which also holds the longer stills
+reset of the note on the later-cycle gain (extracted MDAC core):
+
+| Corner, mode | first_error_lsb | Output common mode at the first amplify (V) |
+|---|---|---|
+| ss_cold, stills | 0 | 0.921 |
+| tt, stills | 0 | 0.914 |
+| ss_hot, stills | 0 | 0.911 |
+| ff_hot, stills | 0 | 0.911 |
+| ss_cold, video | 0 | 0.829 |
+
+The other video corners were not run again. The video bias differs from before only by the
+few millivolts of the switch that is gone.
