@@ -49,6 +49,8 @@ reltol 1e-4, and one with a 1 ns step, showed the same summing-node voltages and
 | the same | `signoff sim` mdac, ss_hot, stills, commit 866120b | 3.0005 | 2.9963 |
 | the same | `signoff sim` mdac, ff_hot, stills, commit 866120b | 3.0057 | 2.9979 |
 | the same | `signoff sim` mdac, ss_cold, stills, commit 866120b | 3.0008 | 2.9968 |
+| the same, video unchanged | `signoff sim` mdac, tt, video, commit 4b50af5 | 3.0023 | 3.0074 |
+| the same, video unchanged | `signoff sim` mdac, ss_cold, video, commit 4b50af5 | 3.0006 | 3.0202 |
 | video reset from 24 ns to 26.9 ns at ss_cold (video timer resistor 290 µm instead of 255 µm) | scratch rerun, ss_cold, video, four conversions | | summing nodes at -6.9, -0.9, +0.6 and +6.8 mV when pz opens |
 | video reset 30.4 ns at ss_cold (resistor 330 µm) | scratch rerun, ss_cold, video, four conversions | | +0.2, -3.7, +3.8 and -0.8 mV |
 
