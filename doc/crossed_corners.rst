@@ -130,11 +130,25 @@ ota_loop, video / stills:
      - -7.4 / not run
 
 Every loop margin holds. The OTA gain misses its 79 dB budget at sf (54.5 dB at ±0.4 V in
-video, and 74.6 dB even at zero swing), whose cause has not been traced yet, and just misses it
-at ff_cold_low in video (78.9 dB). At ff_hot_low the gain at swing
+video, and 74.6 dB even at zero swing), and just misses it at ff_cold_low in video (78.9 dB). At ff_hot_low the gain at swing
 has no figure, because the bench's operating point moved 5.5 to 9.4 mV from its transient. The
 stills run at fs ran out of its 20 minutes on a machine loaded by a CI run. These stand in
 `signoff/pending` (crossed_corners) and are not mended yet.
+
+At sf the PMOS cascode boosters have no headroom. A ``signoff sim`` run of ota_loop at sf in video
+(schematic, commit 7097f62) read 74.52 dB at zero swing and 54.52 dB at swing again, and its swing
+operating point, printed from a scratch copy of the op_swing deck, showed:
+
+- The booster's PMOS diode loads (W = 2 µm, L = 4 µm) need 1.46 V of gate drive for their
+  2.15 µA at -40 C, so their drains sit at 0.16 V on a 1.62 V supply.
+- The booster pair's sources sit at 0.12 V, because the level shifters and the pair are slow
+  NMOS devices at this corner, so the pair has 0.04 to 0.06 V of Vds against a Vdsat of 0.12 V and
+  works in triode. The booster outputs rest at 0.18 V and no longer regulate.
+- The PMOS folding nodes sit 59 mV below their reference, and the cascode of the high output has
+  0.075 V of Vds, equal to its Vdsat, with 29 times the gds of its partner.
+
+Wider booster loads or a smaller level shift would give the pair its headroom back. Neither has
+been tried yet.
 
 The phase generator's bench is part of `make crossed` now, but it has not been run at the
 crossed corners yet, because the fs time-out stopped the target before it.
