@@ -142,7 +142,7 @@ operating point, printed from a scratch copy of the op_swing deck, showed:
 - The booster's PMOS diode loads (W = 2 µm, L = 4 µm) need 1.46 V of gate drive for their
   2.15 µA at -40 C, so their drains sit at 0.16 V on a 1.62 V supply.
 - The booster pair's sources sit at 0.12 V, because the level shifters and the pair are slow
-  NMOS devices at this corner, so the pair has 0.04 to 0.06 V of Vds against a Vdsat of 0.12 V and
+  NMOS devices at this corner, so the pair has 0.03 to 0.06 V of Vds against a Vdsat of 0.12 V and
   works in triode. The booster outputs rest at 0.18 V and no longer regulate.
 - The PMOS folding nodes sit 59 mV below their reference, and the cascode of the high output has
   0.075 V of Vds, equal to its Vdsat, with 29 times the gds of its partner.
