@@ -153,8 +153,8 @@ been tried yet.
 Phase generator
 ---------------
 
-clkgen, video / stills (`signoff sim benches/crossed.toml clkgen --at video=1,0`, schematic,
-run on 2026-12-21):
+clkgen, video / stills (`signoff sim benches/crossed.toml clkgen`, schematic, run on 2026-12-21;
+the stills column again after the stills Cf reset was lengthened to about 250 ns):
 
 .. list-table::
    :header-rows: 1
@@ -166,53 +166,54 @@ run on 2026-12-21):
      - Non-overlap (ns)
      - Rail excursion (V)
    * - ss_cold_high
-     - 39.5 / 117.0
-     - 28.7 / 107.2
+     - 39.5 / 337.0
+     - 28.7 / 258.1
      - 0.569 / 0.571
      - 2.58 / 2.79
      - 0.080 / 0.142
    * - ff_hot_low
-     - 34.5 / 101.9
-     - 24.6 / 91.6
-     - 0.529 / 0.569
+     - 34.5 / 289.9
+     - 24.6 / 243.2
+     - 0.529 / 0.570
      - 2.73 / 2.85
      - 0.073 / 0.122
    * - ff_cold_low
-     - 28.7 / 81.6
-     - 18.4 / 71.5
-     - 0.579 / 0.581
+     - 28.7 / 227.9
+     - 18.4 / 191.2
+     - 0.579 / 0.580
      - 2.48 / 2.37
      - 0.092 / 0.110
    * - ss_hot_passives_low
-     - 33.0 / 95.1
-     - 21.2 / 83.1
+     - 33.0 / 266.1
+     - 21.2 / 225.1
      - 0.807 / 0.857
      - 3.20 / 3.24
      - 0.089 / 0.098
    * - ff_cold_passives_high
-     - 41.2 / 125.2
-     - 31.2 / 114.6
+     - 41.2 / 358.4
+     - 31.2 / 266.6
      - 0.406 / 0.349
      - 2.46 / 2.61
      - 0.073 / 0.132
    * - sf
-     - 30.2 / 82.7
-     - 17.6 / 69.4
-     - 0.812 / 0.799
-     - 2.84 / 3.01
+     - 30.2 / 228.3
+     - 17.6 / 179.2
+     - 0.812 / 0.798
+     - 2.84 / 3.04
      - 0.098 / 0.107
    * - fs
-     - 34.4 / 100.3
-     - 23.2 / 87.8
+     - 34.4 / 280.3
+     - 23.2 / 227.8
      - 0.642 / 0.696
      - 3.08 / 3.18
      - 0.093 / 0.109
 
 The boundary order, the refresh phases and the non-overlap hold everywhere. The Cf reset pulse
 pz follows the poly resistor and the gate speed of its timer, and it spreads from 17.6 ns (sf)
-to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns (80 ns in stills)
+to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns
 that the architecture asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high
-takes 41.2 ns against the 40 ns set for ss_cold. The spread of 1.78 is too wide for one
+takes 41.2 ns against the 40 ns set for ss_cold. In stills pz is 179 to 267 ns, well above
+80 ns, and the boundary takes at most 358 ns of the 1 µs amplify period. The spread of 1.78 is too wide for one
 timer to meet both bounds, so these stand in `signoff/pending` (crossed_corners), not mended.
 
 The stills column of fs in the OTA table comes from a run on 2026-12-21 on a quieter machine,
