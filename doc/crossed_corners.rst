@@ -210,11 +210,11 @@ the stills column again after the stills Cf reset was lengthened to about 250 ns
 
 The boundary order, the refresh phases and the non-overlap hold everywhere. The Cf reset pulse
 pz follows the poly resistor and the gate speed of its timer, and it spreads from 17.6 ns (sf)
-to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns
-that the architecture asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high
-takes 41.2 ns against the 40 ns set for ss_cold. In stills pz is 179 to 267 ns, well above
-80 ns, and the boundary takes at most 358 ns of the 1 µs amplify period. The spread of 1.78 is too wide for one
-timer to meet both bounds, so these stand in `signoff/pending` (crossed_corners), not mended.
+to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns that the architecture
+asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high takes 41.2 ns against the
+40 ns set for ss_cold. The spread of 1.78 is too wide for one timer to meet both bounds, so these
+stand in `signoff/pending` (crossed_corners), not mended. In stills pz is 179 to 267 ns, well
+above 80 ns, and the boundary takes at most 358 ns of the 1 µs period.
 
 The stills column of fs in the OTA table comes from a run on 2026-12-21 on a quieter machine,
 after the first one had run out of its 20 minutes.
