@@ -3,7 +3,7 @@ PYTHON ?= python3
 # the Python that has the klayout module
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all rtl convert test logic flow signoff crossed layout extract picture clean
+.PHONY: all rtl convert test logic flow signoff crossed layout extract picture datasheet clean
 
 all: rtl
 
@@ -61,6 +61,11 @@ extract: layout
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py
+
+# datasheet tables and plots from the last whole sign-off run, named by RUN
+RUN ?= the last signoff run in build/signoff/rajcyclicradix
+datasheet: build/python.stamp
+	$(PYTHON) doc/datasheet.py build/signoff/rajcyclicradix "$(RUN)"
 
 clean:
 	rm -rf build spec
