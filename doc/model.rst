@@ -213,3 +213,18 @@ signal and DAC alike, gives the 171 |e| LSB of the architecture within the inter
 0.5 % low at 0.7 V, with the +Vref/3 threshold 100 mV high, takes about 0.75 LSB from the code
 at that threshold. Missing or garbled block results (a threshold, a noise total, a waveform, a
 parameter) fail.
+
+Simulator tolerance
+-------------------
+
+The residue record is sensitive to the simulator's tolerance. We ran its deck at tt again
+outside CI with reltol = 1e-4 in place of the default 1e-3, once with the extracted OTA as Magic
+writes it and once with its parallel fingers folded (the netlist that the models configuration
+simulates). The two agreed within 0.05 mV on every residue, and gave g_1 / g_2 = 3.0041 /
+2.9948, with which the model reads 0.40 LSB of DNL and 60.4 dB of SNDR. At the default tolerance
+the same two netlists gave 3.0049 / 2.9977 and 3.0086 / 3.0080, residues up to 17 mV apart, and
+0.34 and 0.69 LSB of DNL (the `signoff sim` runs of the model bench on the merged tree, with and
+without the folded OTA). The default tolerance therefore leaves about ±0.3 LSB of numerical
+scatter in model_dnl. The residue deck at reltol = 1e-4 takes 16.5 to 18.6 minutes against
+5 minutes, which the 10-minute budget of the bench does not allow yet, so CI runs it at the
+default tolerance and its DNL at tt is not to be believed to better than that scatter.
