@@ -36,6 +36,19 @@ code[9:0]      output     offset-binary code, valid while done is high
 done           output     one clock period high for each code
 =============  =========  ===========================================================
 
+Modes
+-----
+
+======  ========  ===========  ==========================  =============================
+Mode    speed     clk          Conversion rate             Amplifier bias
+======  ========  ===========  ==========================  =============================
+video   1         4 MHz        250 kS/s                    full
+stills  0         1 MHz        62.5 kS/s                   a quarter of the video bias
+======  ========  ===========  ==========================  =============================
+
+The Cf reset pulse follows the mode: at least 20 ns in video and about 250 ns in stills, where
+the slower OTA needs the time to slew back and settle before the next amplify phase.
+
 Operation
 ---------
 
