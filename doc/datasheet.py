@@ -8,6 +8,7 @@ doc/datasheet_tables.rst and the PNG plots under doc/plots.
 """
 import csv
 import sys
+import textwrap
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -164,8 +165,8 @@ def load(folder, name):
 
 
 def save(figure, name, caption):
-    figure.text(0.01, 0.01, caption, fontsize=6, color="0.4")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.text(0.01, 0.01, textwrap.fill(caption, 100), fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(DOC / "plots" / name, dpi=110)
     plt.close(figure)
 

@@ -86,8 +86,10 @@ Residue transfer
 
 .. figure:: plots/residue.png
 
-   Residue of one cycle against its input on the extracted MDAC core with each digit forced,
-   250 kS/s, typical corner.
+   Residues of cycle 1 and of a later cycle against their inputs on the extracted MDAC core,
+   with each digit forced, 250 kS/s, typical corner. The grey lines are the ideal transfer over
+   the range where each digit is decided; the later-cycle points beyond ±0.4 V come from digits
+   forced outside that range to reach large residues.
 
 Linearity and spectrum
 ----------------------
@@ -113,6 +115,10 @@ column says whether the figure comes from the model, from the schematic, or from
 simulate the extracted MDAC core with the other blocks on schematic.
 
 .. include:: datasheet_tables.rst
+
+The sequencer's logic is not counted in the power rows, which hold every analog block on
+transistors; with the 40.8 µW of the routed logic the converter takes about 0.44 mW at
+250 kS/s at the typical corner.
 
 Layout
 ------
