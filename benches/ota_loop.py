@@ -271,8 +271,10 @@ def read_complex(path, names):
 def margin(name, frequency, gain):
     try:
         print(f"{name} = {measure.phase_margin(frequency, gain):.2f}")
+        return True
     except measure.CircuitFailure as failure:
         print(f"{name} not measured: {failure}")
+        return False
 
 
 def differential(folder, video, vin, phases, held, tag):
@@ -308,7 +310,7 @@ def main():
     print(f"loop_gain_cm_db = {measure.gain_db(common[low]):.2f}")
     print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
     margin("pm_dm_deg", frequency, loop_dm)
-    margin("pm_cm_deg", frequency_cm, common)
+    common_mode_loop = margin("pm_cm_deg", frequency_cm, common)
 
     # CF RESET
     # pz closes the OTA on itself, so only the CMFB output needs its servo.
@@ -322,6 +324,11 @@ def main():
         print(f"pm_reset_deg not measured: {failure}")
 
     # GAIN AT FULL SWING
+    # Without a working common-mode loop the swing transient only drives the outputs into a rail,
+    # which takes ngspice several minutes and gives no gain.
+    if not common_mode_loop:
+        print("gain_swing_db not measured: the common-mode loop has no margin")
+        return
     try:
         swing, _ = settle(folder, video, SWING_INPUT_V, "settle_swing")
         held = holds(swing)

@@ -155,7 +155,10 @@ with the common-mode loop broken. This is far over the 45 minutes allowed and th
 | logic | 1 | 0.4 | 0.4 |
 
 The planted faults rerun ota_loop (CMFB fault) and model (DAC reference fault) at every corner,
-and the logic bench once.
+and the logic bench once. Since that run, ota_loop skips its swing transient when the
+common-mode loop has no margin, so the CMFB fault's rerun at tt in video took 2.9 minutes in a
+`signoff sim` of a patched copy, against about 6 in the run above; the whole CI has not been run
+with it.
 
 ## Files
 
