@@ -62,6 +62,26 @@ the gain fit does not see.
 The video reset cannot grow in the same way. The OTA rings with a period of about 20 ns and an
 amplitude of about 10 mV after it has slewed back, so a few more nanoseconds only move the phase
 at which pz opens, and the 30 ns that would begin to help take the boundary at ss_cold past
-40 ns (35.9 ns now). The video row stays in `signoff/pending`. What is left to try is a reset
-that does not ring (more margin in the reset loop, or a pz switch with less resistance, since the
-summing node lags the output by 13 mV while it slews) and less capacitance on the summing nets.
+40 ns (35.9 ns now). What was left to try was a reset that does not ring.
+
+## Fix
+
+A transmission gate on each side of the array now holds the output at vcm while pz is high
+(xpv, the same size as the pz switch). The summing node is tied to the output through pz, so it
+opens at vcm whatever residue came before, and the OTA no longer slews back on its own. The
+reset loop is now the OTA driving the roughly 1 kOhm of the clamp, and ota_loop reads its margin
+as 116 deg at ss_cold in video. The gates drew and routed without a change to the layout script,
+the drawn leaves stay DRC and LVS clean, and the coupling rows moved by less than 0.05 fF
+(aggressor sums 5.85 and 6.10 fF a side).
+
+| Run (commit of the clamp, video) | Cycle 1 | Cycle 2 |
+|---|---|---|
+| `signoff sim` mdac, ss_cold, before the clamp | 3.0005 | 3.0209 |
+| `signoff sim` mdac, ss_cold | 2.9959 | 3.0009 |
+| `signoff sim` mdac, tt | 3.0032 | 3.0020 |
+| the same at trtol 1 (scratch configuration) | 3.0035 | 2.9986 |
+
+The tt runs at the two tolerances differ by 0.11 % in cycle 2. At trtol 1 the cycle-2 residues
+miss a straight line through the cycle-1 levels by a steady 2.9 to 4.4 mV, and at the
+configuration's trtol of 7 by 0 to 4.5 mV from one residue to the next. The mdac bench keeps
+the configuration's tolerance, because its row allows ±0.3 % and the scatter is a third of that.
