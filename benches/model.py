@@ -172,11 +172,16 @@ xclkgen samp amp res first samp_held res_held parity speed rst_n
 + ps psb pe peb pr prb pa pab pz pzb pc p1 p1b p2 p2b pst pstb vdd 0 clkgen
 xcore vinp vinn outp outn refp refn vcm t1 t2 t3 t4 t5 ps psb pe peb pr prb pa pab pz pzb
 + p1 p1b p2 p2b pst pstb vbn vbnc vbp vbpc vbref vdd 0 mdac_core
-xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb pc q1 q2 q3 q4 q5 vdd 0 subadc
+* The comparators load the bus but are never strobed. pc comes after pe has fallen, so a
+* decision cannot move a sampled residue, and the digits are forced anyway.
+xsubadc vinp vinn outp outn refp refn vcm ps psb pr prb 0 q1 q2 q3 q4 q5 vdd 0 subadc
 cwoutp outp 0 10f
 cwoutn outn 0 10f
 
 .save {saved}
+* The trapezoidal rule rings on the floating plates at every switch edge, which scattered the
+* cycle-2 residues by up to 6 mV at tt. Gear integration keeps them within 0.1 mV.
+.options method=gear
 .tran 1n {stop:.6e} 0 5n
 .control
 set wr_singlescale

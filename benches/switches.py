@@ -11,11 +11,11 @@ LEVEL_TIME = 50e-9            # tlevel of the deck
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    names = ["i(vsense_sp)", "i(vsense_sn)", "i(vsense_rp)", "i(vsense_rn)", "i(vsense_zo)", "v(xbus.cmpp)",
-             "v(xbus.cmpn)"]
+    names = ["i(vsense_sp)", "i(vsense_sn)", "i(vsense_rp)", "i(vsense_rn)", "i(vsense_zo)", "i(vsense_vo)",
+             "v(xbus.cmpp)", "v(xbus.cmpn)"]
     table = measure.read_table(folder / "switches.txt", names)
     time = table["time"]
-    rows = {"sample": [], "resample": [], "reset": [], "bus": []}
+    rows = {"sample": [], "resample": [], "reset": [], "clamp": [], "bus": []}
     for index, level in enumerate(LEVELS):
         start = (2 * index + 1) * LEVEL_TIME
         stop = start + LEVEL_TIME * 0.99
@@ -24,6 +24,7 @@ def main():
         rows["resample"].append(max(measure.charge_time_constant(time, table[name], start, stop)
                                     for name in ("i(vsense_rp)", "i(vsense_rn)")))
         rows["reset"].append(measure.resistor_capacitor_product(time, table["i(vsense_zo)"], start, stop))
+        rows["clamp"].append(measure.resistor_capacitor_product(time, table["i(vsense_vo)"], start, stop))
         rows["bus"].append(max(measure.rise_time_constant(time, table[name], start, stop)
                                for name in ("v(xbus.cmpp)", "v(xbus.cmpn)")))
 

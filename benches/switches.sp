@@ -58,18 +58,29 @@ xresample vcm vcm sump_r sumn_r outp_r outn_r refp refn vcm low low low low low
 + low high high low high low low high low high vdd 0 mdac_array
 
 * RESET: pz closed between a summing node on the staircase and an output stepped from it
+* The output clamp goes to the drive ahead of the sense source, so the sense carries pz alone.
 xdrive_zs reset_s switches_stair step=0
 xdrive_zo reset_o switches_stair
 vsense_zo reset_o outp_z 0
-xreset vcm vcm reset_s vcm outp_z vcm refp refn vcm low low low low low
+xreset vcm vcm reset_s vcm outp_z vcm refp refn reset_o low low low low low
 + high low high low low high low high high low vdd 0 mdac_array
+
+* CLAMP: the output stepped from a vcm on the staircase, pz closed, the plates left open
+* cclamp stands for the OTA's extracted output capacitance, its 0.10 pF between the outputs
+* counted twice, and the CMFB's 0.1 pF sense capacitor.
+xdrive_vv clamp_v switches_stair step=0
+xdrive_vo clamp_o switches_stair
+vsense_vo clamp_o outp_v 0
+cclamp outp_v 0 0.33p
+xclamp vcm vcm sump_v vcm outp_v vcm refp refn clamp_v low low low low low
++ low high low high low high low high high low vdd 0 mdac_array
 
 * COMPARATOR BUS: the input gates of cmp_mux closed, five comparators idle
 xdrive_bp bus_p switches_stair
 xdrive_bn bus_n switches_stair
 xbus bus_p bus_n vcm vcm refp refn vcm_bus high low low high low t1 t2 t3 t4 t5 vdd 0 subadc
 
-.save v(vinp_s) i(vsense_sp) i(vsense_sn) i(vsense_rp) i(vsense_rn) i(vsense_zo) v(reset_s) v(outp_z)
+.save v(vinp_s) i(vsense_sp) i(vsense_sn) i(vsense_rp) i(vsense_rn) i(vsense_zo) i(vsense_vo) v(reset_s) v(outp_z)
 + v(bus_p) v(xbus.cmpp) v(xbus.cmpn)
 .tran 0.1n {tstop} 0 0.2n
 
@@ -77,7 +88,7 @@ xbus bus_p bus_n vcm vcm refp refn vcm_bus high low low high low t1 t2 t3 t4 t5 
 set wr_singlescale
 set wr_vecnames
 run
-wrdata switches.txt v(vinp_s) i(vsense_sp) i(vsense_sn) i(vsense_rp) i(vsense_rn) i(vsense_zo) v(reset_s) v(outp_z)
+wrdata switches.txt v(vinp_s) i(vsense_sp) i(vsense_sn) i(vsense_rp) i(vsense_rn) i(vsense_zo) i(vsense_vo) v(reset_s) v(outp_z)
 + v(bus_p) v(xbus.cmpp) v(xbus.cmpn)
 .endc
 .end

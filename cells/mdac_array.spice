@@ -56,7 +56,7 @@ xpa sum top pa pab vdd vss mdac_array_tg wn=4 wp=8
 xpz sum out pz pzb vdd vss mdac_array_tg wn=2 wp=4 $ reset tau near 1 ns against 200 fF
 * In the Cf reset the output is held at vcm as well, so the OTA sees no loop that could ring and
 * the summing node opens pz at vcm whatever residue came before.
-xpv out vcm pz pzb vdd vss mdac_array_tg wn=2 wp=4
+xpv out vcm pz pzb vdd vss mdac_array_tg wn=4 wp=8 $ tau under pz/9 with the OTA and CMFB on the output
 .ends
 
 * DAC GATING
