@@ -62,7 +62,8 @@ Switches
 --------
 
 The largest switch time constant over 0.5 to 1.3 V is 2.33 ns (sf), against 10 ns. The other
-crossings read 0.63 to 1.47 ns.
+crossings read 0.63 to 1.47 ns. The output clamp of the Cf reset, added later, reads 0.17 to
+0.78 ns at the seven crossings (`signoff sim` of switches on the commit that added its group).
 
 OTA and common-mode loop
 ------------------------
