@@ -1,3 +1,4 @@
+import argparse
 import os
 import pathlib
 import re
@@ -286,6 +287,10 @@ def differential(folder, video, vin, phases, held, tag):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Loop margins and gains of the MDAC core.")
+    parser.add_argument("--differential-only", action="store_true",
+                        help="only the amplify settle, its operating point and the differential loop")
+    args = parser.parse_args()
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     video = float(os.environ.get("SIGNOFF_VIDEO", "1"))
     target, reset = settle(folder, video, SMALL_RESIDUE_V, "settle")
@@ -296,20 +301,21 @@ def main():
     print(f"out_cm_mv = {1e3 * ((target['outp'] + target['outn']) / 2 - target['vcm']):.2f}")
 
     # DIFFERENTIAL LOOP
+    # the 1 TOhm holds load Cf below a few hertz, so the loop gains are read at 10 Hz
     frequency, loop_dm, open_loop = differential(folder, video, SMALL_RESIDUE_V, HELD_PHASES, amplify, "")
+    low = int(np.searchsorted(frequency, 10.0))
+    print(f"loop_gain_dm_db = {measure.gain_db(loop_dm[low]):.2f}")
+    print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
+    margin("pm_dm_deg", frequency, loop_dm)
+    if args.differential_only:
+        return
 
     # COMMON-MODE LOOP
     (frequency_cm, (cx, cy)), (_, (ccurrent,)) = loop(
         folder, video, SMALL_RESIDUE_V, HELD_PHASES, amplify, [("cm_volts", "cm_amps"), ("cm_volts", "cm_amps")],
         [["v(vcmfb_x)", "v(vcmfb)"], ["i(vprobe_cm)"]])
     common = measure.loop_gain(cx, cy, -ccurrent)
-
-    # the 1 TOhm holds load Cf below a few hertz, so the loop gains are read at 10 Hz
-    low = int(np.searchsorted(frequency, 10.0))
-    print(f"loop_gain_dm_db = {measure.gain_db(loop_dm[low]):.2f}")
     print(f"loop_gain_cm_db = {measure.gain_db(common[low]):.2f}")
-    print(f"gain_db = {measure.gain_db(open_loop[0]):.2f}")
-    margin("pm_dm_deg", frequency, loop_dm)
     common_mode_loop = margin("pm_cm_deg", frequency_cm, common)
 
     # CF RESET
