@@ -14,6 +14,8 @@ TOLERANCE_V = 5e-3
 SMALL_RESIDUE_V = 0.1       # input that leaves a residue of -0.1 V with c = +1
 SWING_INPUT_V = 0.4         # residue of +0.8 V, outputs at vcm +- 0.4 V
 RESET_BEFORE_S = 5e-9       # the reset state is read this long before pz falls, with p2 high
+VCM_V = 0.9                 # middle of the 1.3 and 0.5 V references
+LOST_V = 0.3                # both outputs this far to one side of vcm: the common-mode loop has lost them
 
 # MDAC core held in amplify or in the Cf reset
 # The connections of mdac_core are written out here so that probes sit at the leaf ports:
@@ -160,19 +162,29 @@ def circuit(video, vin, phases):
 def settle(folder, video, vin, name):
     """Final amplify values of the settling transient, and the values in the Cf reset before pa rises."""
     nodes = " ".join(f"v({node})" for node in COMPARED)
+    high, low = VCM_V + LOST_V, VCM_V - LOST_V
+
+    # A broken common-mode loop drives both outputs into a rail, where ngspice takes several
+    # Newton iterations a time point, so the transient stops as soon as both outputs have left.
     control = f"""
 .tran 1n {{24*tclk}} 0 5n
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(outp) > {high:g} when v(outn) > {high:g}
+stop when v(outp) < {low:g} when v(outn) < {low:g}
 run
 wrdata {name}.txt {nodes}
 .endc
 """
     run(folder, name, circuit(video, vin, TRANSIENT_PHASES) + control)
     table = measure.read_table(folder / f"{name}.txt", [f"v({node})" for node in COMPARED])
-    final = {node: float(table[f"v({node})"][-1]) for node in COMPARED}
     clock = 250e-9 if video > 0.5 else 1e-6
+    end = table["time"][-1]
+    if end < 24 * clock * (1 - 1e-6):
+        raise measure.CircuitFailure(f"both outputs were {1e3 * LOST_V:.0f} mV to one side of vcm at "
+                                     f"{1e6 * end:.2f} us, so the common-mode loop does not hold them")
+    final = {node: float(table[f"v({node})"][-1]) for node in COMPARED}
     before = 8 * clock - RESET_BEFORE_S
     reset = {node: float(measure.value_at(table["time"], table[f"v({node})"], before)) for node in COMPARED}
     late = table["time"] > 0.9 * table["time"][-1]
