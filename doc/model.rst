@@ -217,14 +217,38 @@ parameter) fail.
 Simulator tolerance
 -------------------
 
-The residue record is sensitive to the simulator's tolerance. We ran its deck at tt again
+The residue record was sensitive to the simulator's tolerance. We ran its deck at tt again
 outside CI with reltol = 1e-4 in place of the default 1e-3, once with the extracted OTA as Magic
 writes it and once with its parallel fingers folded (the netlist that the models configuration
-simulates). The two agreed within 0.05 mV on every residue, and gave g_1 / g_2 = 3.0041 /
-2.9948, with which the model reads 0.40 LSB of DNL and 60.4 dB of SNDR. At the default tolerance
-the same two netlists gave 3.0049 / 2.9977 and 3.0086 / 3.0080, residues up to 17 mV apart, and
-0.34 and 0.69 LSB of DNL (the `signoff sim` runs of the model bench on the merged tree, with and
-without the folded OTA). The default tolerance therefore leaves about ±0.3 LSB of numerical
-scatter in model_dnl. The residue deck at reltol = 1e-4 takes 16.5 to 18.6 minutes against
-5 minutes, which the 10-minute budget of the bench does not allow yet, so CI runs it at the
-default tolerance and its DNL at tt is not to be believed to better than that scatter.
+simulates). The two agreed within 0.05 mV on every residue. At the default tolerance the same
+two netlists gave residues up to 17 mV apart and 0.34 and 0.69 LSB of DNL.
+
+The scatter came from the trapezoidal rule, which rings on the floating plates at every switch
+edge. With the output clamp of the Cf reset in place, scratch reruns of the tt record outside CI
+gave these cycle-2 fit errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integration and step
+     - Cycle-2 fit errors (mV)
+     - g_1 / g_2
+     - Residue record (s, machine shared)
+   * - trapezoidal, trtol 7, 5 ns (the configuration's)
+     - -5.0 to +6.0
+     - 3.0026 / 2.9899
+     - 354
+   * - trapezoidal, 1 ns step limit
+     - -0.67 to +0.50
+     - 3.0052 / 2.9975
+     - 926
+   * - Gear, trtol 7, 5 ns
+     - -0.05 to +0.03
+     - 3.0035 / 2.9984
+     - 809
+
+The residue deck therefore takes Gear integration. The mdac bench, run with the Gear option at ss_cold in video, gave 3.0011 / 2.9963
+against the model's 3.0012 / 2.9964. The residue deck also leaves the comparators unstrobed:
+pc comes after pe has fallen, so a decision cannot move a sampled residue, and a scratch rerun
+at tt with and without the strobe agreed within 0.1 mV on every residue and gave the same DNL
+(0.227 LSB), with 7 % fewer iterations.

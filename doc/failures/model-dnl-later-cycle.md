@@ -20,4 +20,23 @@ as well 0.449. The level steps (0.7972 to 0.7989 V), the curve (+1.3 mV at 0.4 V
 and the levels and the curve are fitted only to 2.1 and 9.3 mV there.
 
 The later-cycle error is the one that the mdac bench shows (Later-cycle gain on the extracted
-core). Not fixed yet; model_dnl stands in `signoff/pending`.
+core).
+
+## Fix
+
+The outputs are now held at vcm during the Cf reset (Later-cycle gain on the extracted core),
+and the residue record takes Gear integration, which removed up to 6 mV of numerical scatter
+from its second residues (the model note, Simulator tolerance). `signoff sim` runs of the model
+bench on the commit of both changes, one a corner:
+
+| Corner | g_1 / g_2 | Largest DNL (LSB) | SNDR (dB) |
+|---|---|---|---|
+| tt | 3.0035 / 2.9981 | 0.227 | |
+| ss_cold | 3.0012 / 2.9964 | 0.401 | |
+| ss_hot | 3.0019 / 2.9969 | 0.306 | 60.15 |
+| ff_hot | 3.0048 / 2.9987 | 0.242 | 60.10 |
+
+The tt and ss_cold runs timed out in the transistor conversion after their residue records had
+finished, with five other simulations on the machine, so their DNL comes from the model rerun
+outside the bench on those records, with the thresholds and noise of the earlier run at the
+same corner. The bench's time-out is now 25 minutes.
