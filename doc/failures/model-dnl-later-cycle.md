@@ -39,4 +39,5 @@ bench on the commit of both changes, one a corner:
 The tt and ss_cold runs timed out in the transistor conversion after their residue records had
 finished, with five other simulations on the machine, so their DNL comes from the model rerun
 outside the bench on those records, with the thresholds and noise of the earlier run at the
-same corner. The bench's time-out is now 25 minutes.
+same corner. The ss_hot and ff_hot runs also left the comparators unstrobed in the record. The
+bench's time-out is now 25 minutes.
