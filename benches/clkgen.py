@@ -123,6 +123,27 @@ def main():
                 print(f"{kind} at {edge * 1e9:.1f} ns: p1/p2 move before pe or pa has fallen")
                 refresh_errors += 1
 
+    # largest excursion of a line from its rail in a period in which it makes no crossing
+    glitch = 0.0
+    for edge in edges:
+        window = (time >= edge - 0.02 * period) & (time < edge + 0.98 * period)
+        supply = table["v(vdd)"][window]
+        for name in LINES:
+            wave = table[name][window]
+            if np.all(wave > vdd / 2):
+                glitch = max(glitch, float(np.max(supply - wave)))
+            elif np.all(wave < vdd / 2):
+                glitch = max(glitch, float(np.max(wave)))
+
+    # spread of the word at each edge, first bit to last
+    spreads = []
+    for edge in edges:
+        moments = [moment for name in WORD for rising in (True, False)
+                   for moment in measure.crossings(time, table[name], vdd / 2, rising)
+                   if edge <= moment < edge + 0.2 * period]
+        if len(moments) > 1:
+            spreads.append(max(moments) - min(moments))
+
     missing = {"samp to amp", "res to amp", "amp to res", "res to samp"} - kinds
     if missing:
         raise measure.CircuitFailure(f"no {', '.join(sorted(missing))} boundary in the record")
@@ -159,6 +180,9 @@ def main():
     if resets:
         print(f"pz_{mode}_ns = {min(resets) * 1e9:.2f}")
     print(f"shortest_pulse_ns = {shortest * 1e9:.2f}")
+    print(f"glitch_v = {glitch:.4f}")
+    if spreads:
+        print(f"word_spread_ns = {max(spreads) * 1e9:.3f}")
     print(f"overshoot_v = {overshoot:.4f}")
 
 

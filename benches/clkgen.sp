@@ -32,7 +32,29 @@ abridge_in [clk rst_n t1 t2 t3 t4 t5] [clk_d rst_n_d t1_d t2_d t3_d t4_d t5_d] b
 asequencer [t5_d t4_d t3_d t2_d t1_d rst_n_d clk_d]
 + [parity_d res_held_d samp_held_d first_d done_d code9_d code8_d code7_d code6_d code5_d code4_d
 + code3_d code2_d code1_d code0_d res_d amp_d samp_d] bench_sequencer
-abridge_out [samp_d amp_d res_d first_d samp_held_d res_held_d parity_d]
+
+* ROUTED WORD SKEW
+* first and amp change first, the held bits and res last, up to the word spread of the routed
+* sequencer at the slow corner. These are the orders in which a late bit could let a gate see
+* a state that the word never holds, such as res after amp has gone, or held_r after first.
+* A negative skew reverses the order.
+.param skew=0.74
+.func late(share) {1p + 1n*(skew >= 0 ? share*skew : (share - 1)*skew)}
+askew_first first_d first_k skew_first
+askew_amp amp_d amp_k skew_amp
+askew_parity parity_d parity_k skew_parity
+askew_samp samp_d samp_k skew_samp
+askew_samp_held samp_held_d samp_held_k skew_samp_held
+askew_res_held res_held_d res_held_k skew_res_held
+askew_res res_d res_k skew_res
+.model skew_first d_buffer(rise_delay={late(0)} fall_delay={late(0)})
+.model skew_amp d_buffer(rise_delay={late(0)} fall_delay={late(0)})
+.model skew_parity d_buffer(rise_delay={late(0.3)} fall_delay={late(0.3)})
+.model skew_samp d_buffer(rise_delay={late(0.5)} fall_delay={late(0.5)})
+.model skew_samp_held d_buffer(rise_delay={late(0.8)} fall_delay={late(0.8)})
+.model skew_res_held d_buffer(rise_delay={late(0.9)} fall_delay={late(0.9)})
+.model skew_res d_buffer(rise_delay={late(1)} fall_delay={late(1)})
+abridge_out [samp_k amp_k res_k first_k samp_held_k res_held_k parity_k]
 + [samp amp res first samp_held res_held parity] bench_out
 .model bench_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 .model bench_sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"])
