@@ -35,7 +35,7 @@ xi_pc pc_n pc vdd vss clkgen_inv wn=2 wp=4 nf=2
 * SAMPLE AND RESAMPLE HOLD
 * A sampling switch stays on into the next period until the strobe has been seen. go is the
 * strobe condition without timed, so its delayed copy hold_end stays high for the rest of
-* the period, ends the hold and starts the timer. hold_end and timed fall about 2 ns after
+* the period, ends the hold and starts the timer. hold_end and timed fall 2 to 4 ns after
 * first, which keeps the switches off while the held bits of a skewed word settle.
 xg_go first_p strobe_ready go_n vdd vss clkgen_nand2
 xi_go go_n go vdd vss clkgen_inv
@@ -70,8 +70,8 @@ xi_pr_ext pr_ext_n pr_ext vdd vss clkgen_inv
 
 * PHASE LOGIC
 * pz is high through the sample step and from the fall of pr, and timed ends it in amp only.
-* pa waits for pz below about 0.5 V and a further 0.5 to 1.3 ns in video, and about 3 ns
-* more in stills, where the boundary has time to spare.
+* pa waits for pz below about 0.5 V and a short delay, 1.3 to 2.5 ns after pz in video. Stills
+* waits longer, where the boundary has time to spare.
 xg_pe pa_ext amp_p pe_pre vdd vss clkgen_nor2
 xg_pr held_r_n pa_ext keep_r_n pr_pre vdd vss clkgen_nor3
 xg_ps held_s_n pr_ext keep_s_n ps_pre vdd vss clkgen_nor3
@@ -166,7 +166,7 @@ xi4 sharp y vdd vss clkgen_inv
 .ends clkgen_delay
 
 * Phase driver for about 1 pF of switch gates, with its complement one stage behind. The
-* output stage is sized for edges of about 0.5 ns at ss_cold, because every edge of the
+* output stage gives edges under 1 ns at ss_cold in video, because every edge of the
 * boundary adds to the 40 ns.
 .subckt clkgen_driver a y yb vdd vss
 xi1 a true1 vdd vss clkgen_inv wn=2 wp=4
@@ -186,8 +186,8 @@ xi5 comp2 yb vdd vss clkgen_inv wn=1 wp=2
 .ends clkgen_driver_small
 
 * Timer: y rises a set time after a_n falls. The NMOS share of the gate capacitor grows at
-* the fast corners and the PMOS share shrinks with a slow PMOS, which leaves the delay close to
-* the poly resistance alone.
+* the fast corners and the PMOS share shrinks with a slow PMOS, which leaves the delay following
+* mostly the poly resistance.
 .subckt clkgen_timer a_n y vdd vss rl=258 cwp=5 cwn=3 cl=4 nf=1
 xi1 a_n drive vdd vss clkgen_inv wn=1 wp=2
 xr1 drive node vss sky130_fd_pr__res_high_po w=0.35 l={rl} $ length sets the delay
