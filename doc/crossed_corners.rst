@@ -153,8 +153,8 @@ been tried yet.
 Phase generator
 ---------------
 
-clkgen, video / stills (`signoff sim benches/crossed.toml clkgen`, schematic, run on 2026-12-21;
-the stills column again after the stills Cf reset was lengthened to about 250 ns):
+clkgen, video / stills (`signoff sim benches/crossed.toml clkgen`, schematic, commit 7df50f9, with
+the word skewed as in Phase generator, Word skew):
 
 .. list-table::
    :header-rows: 1
@@ -166,55 +166,59 @@ the stills column again after the stills Cf reset was lengthened to about 250 ns
      - Non-overlap (ns)
      - Rail excursion (V)
    * - ss_cold_high
-     - 39.5 / 337.0
-     - 28.7 / 258.1
-     - 0.569 / 0.571
-     - 2.58 / 2.79
-     - 0.080 / 0.142
+     - 36.4 / 314.1
+     - 28.6 / 303.2
+     - 0.510 / 0.505
+     - 3.00 / 2.66
+     - 0.085 / 0.148
    * - ff_hot_low
-     - 34.5 / 289.9
-     - 24.6 / 243.2
-     - 0.529 / 0.570
-     - 2.73 / 2.85
-     - 0.073 / 0.122
+     - 33.0 / 280.8
+     - 25.3 / 272.2
+     - 0.490 / 0.495
+     - 2.85 / 2.85
+     - 0.082 / 0.121
    * - ff_cold_low
-     - 28.7 / 227.9
-     - 18.4 / 191.2
-     - 0.579 / 0.580
-     - 2.48 / 2.37
-     - 0.092 / 0.110
+     - 29.3 / 237.2
+     - 21.5 / 228.2
+     - 0.563 / 0.531
+     - 2.51 / 2.34
+     - 0.076 / 0.110
    * - ss_hot_passives_low
-     - 33.0 / 266.1
-     - 21.2 / 225.1
-     - 0.807 / 0.857
-     - 3.20 / 3.24
-     - 0.089 / 0.098
+     - 32.9 / 261.8
+     - 23.6 / 251.1
+     - 0.760 / 0.760
+     - 3.23 / 3.19
+     - 0.085 / 0.110
    * - ff_cold_passives_high
-     - 41.2 / 358.4
-     - 31.2 / 266.6
-     - 0.406 / 0.349
-     - 2.46 / 2.61
-     - 0.073 / 0.132
+     - 37.4 / 329.1
+     - 30.2 / 320.4
+     - 0.383 / 0.385
+     - 2.69 / 2.79
+     - 0.081 / 0.141
    * - sf
-     - 30.2 / 228.3
-     - 17.6 / 179.2
-     - 0.812 / 0.798
-     - 2.84 / 3.04
-     - 0.098 / 0.107
+     - 30.7 / 235.6
+     - 21.5 / 223.0
+     - 0.724 / 0.740
+     - 2.81 / 2.63
+     - 0.099 / 0.106
    * - fs
-     - 34.4 / 280.3
-     - 23.2 / 227.8
-     - 0.642 / 0.696
-     - 3.08 / 3.18
-     - 0.093 / 0.109
+     - 35.8 / 294.8
+     - 27.0 / 284.9
+     - 0.601 / 0.599
+     - 3.45 / 3.46
+     - 0.091 / 0.109
 
-The boundary order, the refresh phases and the non-overlap hold everywhere. The Cf reset pulse
-pz follows the poly resistor and the gate speed of its timer, and it spreads from 17.6 ns (sf)
-to 31.2 ns (ff_cold_passives_high) in video. It is shorter than the 20 ns that the architecture
-asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high takes 41.2 ns against the
-40 ns set for ss_cold. The spread of 1.78 is too wide for one timer to meet both bounds, so these
-stand in `signoff/pending` (crossed_corners), not mended. In stills pz is 179 to 267 ns, well
-above 80 ns, and the boundary takes at most 358 ns of the 1 µs period.
+The boundary order, the refresh phases and the non-overlap hold everywhere, and no quiet phase
+line moved by more than 1.7 mV. In video pz lasts 21.5 ns at its shortest (sf and ff_cold_low)
+and 30.2 ns at its longest (ff_cold_passives_high), a spread of 1.40, and the boundary takes at
+most 37.4 ns (ff_cold_passives_high), so every crossing meets the 20 ns and the 40 ns. In stills
+pz is 223 to 320 ns, well above 80 ns, and the boundary takes at most 329 ns of the 1 µs period.
+
+The first run of this table, on the timer that started with first and sensed a PMOS capacitor,
+gave 17.6 ns of pz at sf and 18.4 ns at ff_cold_low, and a boundary of 41.2 ns at
+ff_cold_passives_high. That timer followed the N/P skew and the supply as well as the poly
+resistance, and the gates in front of it shortened the reset at the slow corners. The note
+clkgen: pz timer spread over corners gives the cause and the change.
 
 The stills column of fs in the OTA table comes from a run on 2026-12-21 on a quieter machine,
 after the first one had run out of its 20 minutes.
