@@ -331,13 +331,20 @@ def main():
     common_mode_loop = margin("pm_cm_deg", frequency_cm, common)
 
     # CF RESET
-    # pz closes the OTA on itself, so only the CMFB output needs its servo.
+    # pz closes the OTA on itself, so only the CMFB output needs its servo. The clamp holds the
+    # outputs at vcm through about 1 kOhm, so the loop gain can stay below 1 at every frequency.
+    # Such a loop cannot ring, and its margin is printed as 180 deg.
     try:
         held = holds(reset, held=("vcmfb_x",))
         found, _ = operating_point(folder, video, SMALL_RESIDUE_V, RESET_PHASES, held, "op_reset")
         check_shift(found, reset)
         frequency, loop_reset, _ = differential(folder, video, SMALL_RESIDUE_V, RESET_PHASES, held, "_reset")
-        margin("pm_reset_deg", frequency, loop_reset)
+        peak = float(np.max(np.abs(loop_reset)))
+        print(f"loop_gain_reset_peak_db = {measure.gain_db(peak):.2f}")
+        if peak < 1 and np.real(loop_reset[0]) > 0:
+            print("pm_reset_deg = 180.00")
+        else:
+            margin("pm_reset_deg", frequency, loop_reset)
     except measure.CircuitFailure as failure:
         print(f"pm_reset_deg not measured: {failure}")
 
