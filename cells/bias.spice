@@ -17,7 +17,7 @@ xmb1 vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=
 xmb3 vbpc switched vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ three unit fingers
 
 * VBP CASCODED DIODE
-xpa1 srca vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xpa1 srca vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
 xpa2 vbp vbpc srca vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * VBPC LOW-VOLTAGE CASCODE BIAS
@@ -32,13 +32,13 @@ xpb2 vbpc vbpc srcb vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 * NMOS LINES FED FROM VBP
 * vbnc carries the video current in both modes. Its line holds about 10 pF of cascode gates,
 * which a quarter current could not charge before the first conversion in stills.
-xpc1 srcc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
-xpc3 srcx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=3 ad=2.175 as=2.9 pd=15.87 ps=21.16 $ three more fingers in stills
+xpc1 srcc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
+xpc3 srcx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=3 ad=4.35 as=5.8 pd=30.87 ps=41.16 $ three more fingers in stills
 xpcs srcc speed srcx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on in stills, a few mV drop
 xpc2 vbnc vbpc srcc vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
-xpd1 srcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xpd1 srcd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
 xpd2 vbref vbpc srcd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
-xpe1 srce vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xpe1 srce vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
 xpe2 vbn vbpc srce vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2
 
 * VBNC LOW-VOLTAGE CASCODE BIAS

@@ -8,8 +8,8 @@ xm0 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=10 ad=2.9 as=3.48 pd=22
 
 * FOLDING SOURCES
 * Each side carries 1.3 times the whole tail, so neither cascode cuts off while the pair slews.
-xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=1 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06 $ 13 fingers of the vbp replica
-xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=65 l=1 nf=13 ad=10.15 as=10.15 pd=74.06 ps=74.06 $ matched to xm3
+xm3 foldp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06 $ 13 fingers of the vbp replica, W/L=20 for a Vdsat near 0.09 V when hot
+xm4 foldn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=130 l=0.5 nf=13 ad=20.3 as=20.3 pd=144.06 ps=144.06 $ matched to xm3
 
 * CASCODES
 xm5 outp gatep foldp vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ wide for low Vdsat at 1.3 V out, L=0.5 as the booster supplies the gain
@@ -25,29 +25,31 @@ xm10 sinkn vcmfb vss vss sky130_fd_pr__nfet_01v8 w=80 l=4 nf=8 ad=11.6 as=14.5 p
 * FOLD REFERENCE
 * foldr copies the folding source replica of the bias cell, so the boosted folding nodes
 * sit at the Vds that the vbp diode was set up with.
-xr1 foldr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one folding source finger
+xr1 foldr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
 xr2 vss vbpc foldr vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ matched to xpa2 in bias
-xr3 vdd foldr shiftr vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ level shift, matched to xbp1
+xr3 vdd foldr shiftr vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ level shift, matched to xbp1
 xr4 shiftr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
 
 * PMOS CASCODE BOOSTERS
-* At 1.62 V and 1.3 V out the folding source and cascode share about 0.32 V, too little
-* for plain cascodes, so each booster holds its folding node at foldr. Source followers
-* shift both inputs down by one Vgs to give the NMOS pair headroom.
-xbp1 vdd foldp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low Vt keeps the pair tail saturated
+* At 1.62 V and 1.3 V out the folding source and cascode share about 0.3 V, too little
+* for plain cascodes, so each booster holds its folding node at foldr. The cascode gate
+* sits as low as 0.27 V when the PMOS is slow and cold, so the booster drives it from an
+* NMOS mirror, which reaches down to 0.1 V, and takes its inputs on a PMOS pair.
+* Source followers shift both inputs down by one Vgs to give the pair's tail headroom.
+xbp1 vdd foldp shiftp vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow regular Vt for the larger shift
 xbp2 shiftp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
-xbp3 loadp shiftr tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=4 for booster gain at the same gm
-xbp4 gatep shiftp tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbp5 tailp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two vbn fingers
-xbp6 loadp loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=4 for booster gain
-xbp7 gatep loadp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
-xbn1 vdd foldn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp1
+xbp3 loadp shiftr tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low Vt and wide, so the tail keeps 0.15 V when slow and cold
+xbp4 gatep shiftp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to xbp3
+xbp5 tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two folding source fingers
+xbp6 loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=4 for booster gain
+xbp7 gatep loadp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp6
+xbn1 vdd foldn shiftn vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xbp1
 xbn2 shiftn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp2
-xbn3 loadn shiftr tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbn4 gaten shiftn tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp3
-xbn5 tailn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ matched to xbp5
-xbn6 loadn loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
-xbn7 gaten loadn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp6
+xbn3 loadn shiftr tailn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to xbp3
+xbn4 gaten shiftn tailn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to xbp3
+xbn5 tailn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xbp5
+xbn6 loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp6
+xbn7 gaten loadn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xbp6
 
 * OUTPUT LOAD
 * With pz closed the OTA drives little more than its own outputs. A small load lowers the
