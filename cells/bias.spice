@@ -21,8 +21,8 @@ xpa1 srca vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=2
 xpa2 vbp vbpc srca vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ cascode at the fold reference density
 
 * VBPC LOW-VOLTAGE CASCODE BIAS
-* The triode pair sets the folding source Vds at 0.16 to 0.20 V, which leaves the boosted PMOS
-* cascode about 0.12 V at 1.62 V and 1.3 V out. Its length triples in stills because the
+* The triode pair sets the folding source Vds at 0.12 to 0.20 V, which leaves the boosted PMOS
+* cascode 0.10 to 0.18 V at 1.62 V and 1.3 V out. Its length triples in stills because the
 * current drops by four.
 xpb3 srcm vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ twice xpb1, shorted in video
 xpb1 srcb vbpc srcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow for triode
