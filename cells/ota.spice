@@ -36,20 +36,20 @@ xr4 shiftr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 * sits as low as 0.27 V when the PMOS is slow and cold, so the booster drives it from an
 * NMOS mirror, which reaches down to 0.1 V, and takes its inputs on a PMOS pair.
 * Source followers shift both inputs down by one Vgs to give the pair's tail headroom.
-* The booster loop crosses at 20 to 25 MHz with 57 to 60 deg in video, well above the
-* amplify loop's crossover.
+* The booster loop crosses at 13 to 16 MHz with 62 to 64 deg in video, twice the amplify
+* loop's crossover.
 xbp1 vdd foldp shiftp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular Vt for the larger shift
 xbp2 shiftp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one vbn finger
-xbp3 loadp shiftr tailp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt, so the tail keeps 0.08 V at sf
+xbp3 loadp shiftr tailp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt, so the tail keeps 0.12 V when slow and cold
 xbp4 gatep shiftp tailp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp3
-xbp5 tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two folding source fingers
+xbp5 tailp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one folding source finger
 xbp6 loadp loadp vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L=8 for gain, which also puts the mirror's pole and zero below the booster crossover
 xbp7 gatep loadp vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp6
 xbn1 vdd foldn shiftn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp1
 xbn2 shiftn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xbp2
 xbn3 loadn shiftr tailn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp3
 xbn4 gaten shiftn tailn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp3
-xbn5 tailn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ matched to xbp5
+xbn5 tailn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xbp5
 xbn6 loadn loadn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp6
 xbn7 gaten loadn vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xbp6
 
