@@ -67,7 +67,7 @@ crossings read 0.63 to 1.47 ns.
 OTA and common-mode loop
 ------------------------
 
-ota_loop, video / stills:
+ota_loop, video / stills (``signoff sim benches/crossed.toml ota_loop``, schematic, commit eb42234):
 
 .. list-table::
    :header-rows: 1
@@ -80,75 +80,73 @@ ota_loop, video / stills:
      - pm_reset (deg)
      - Output common mode (mV)
    * - ss_cold_high
-     - 87.9 / 88.6
-     - 89.6 / 89.8
-     - 88.2 / 87.7
-     - 68.0 / 66.7
-     - 57.9 / 56.1
-     - +4.9 / +3.2
+     - 88.0 / 88.4
+     - 89.7 / 90.0
+     - 85.7 / 83.9
+     - 68.0 / 65.9
+     - 61.0 / 62.8
+     - +4.7 / +3.1
    * - ff_hot_low
      - no figure
-     - 86.1 / 88.9
-     - 87.7 / 87.6
-     - 71.5 / 69.2
-     - 60.9 / 62.2
-     - +18.1 / +4.9
+     - 86.7 / 89.0
+     - 85.1 / 84.4
+     - 71.1 / 68.1
+     - 61.4 / 64.8
+     - +8.3 / +5.3
    * - ff_cold_low
-     - 78.9 / 85.4
-     - 84.0 / 86.8
-     - 89.2 / 86.8
-     - 71.9 / 69.0
-     - 60.1 / 60.3
-     - +19.1 / +6.7
-   * - ss_hot_passives_low
-     - 80.3 / 85.8
-     - 89.5 / 90.5
-     - 89.0 / 88.4
-     - 70.1 / 69.2
-     - 58.9 / 60.0
-     - +5.4 / +0.5
-   * - ff_cold_passives_high
-     - 84.9 / 87.1
+     - 84.5 / 86.7
      - 86.2 / 88.1
-     - 86.0 / 87.4
-     - 69.3 / 67.0
-     - 59.0 / 58.9
-     - +7.7 / +10.9
+     - 85.4 / 83.8
+     - 71.5 / 67.9
+     - 59.7 / 62.4
+     - +9.7 / +6.8
+   * - ss_hot_passives_low
+     - 82.2 / 82.3
+     - 89.8 / 90.3
+     - 87.6 / 84.8
+     - 70.0 / 68.3
+     - 59.1 / 62.7
+     - +3.2 / +0.1
+   * - ff_cold_passives_high
+     - 85.4 / 87.5
+     - 86.7 / 88.6
+     - 84.0 / 84.1
+     - 69.3 / 66.0
+     - 63.2 / 65.4
+     - +6.1 / +11.2
    * - sf
-     - 54.5 / 72.6
-     - 74.6 / 76.4
-     - 96.6 / 89.6
-     - 70.5 / 68.1
-     - 64.0 / 65.1
-     - +28.1 / +16.0
+     - 84.2 / 86.4
+     - 86.2 / 88.0
+     - 92.8 / 86.7
+     - 70.0 / 66.8
+     - 61.2 / 63.7
+     - +21.0 / +13.8
    * - fs
-     - 86.5 / 88.5
-     - 88.5 / 89.7
-     - 85.4 / 86.7
-     - 69.1 / 67.9
-     - 57.4 / 55.0
-     - -7.4 / -8.9
+     - 87.1 / 88.0
+     - 89.0 / 89.5
+     - 85.3 / 82.9
+     - 69.4 / 67.0
+     - 60.4 / 61.7
+     - -8.3 / -7.2
 
-Every loop margin holds. The OTA gain misses its 79 dB budget at sf (54.5 dB at ±0.4 V in
-video, and 74.6 dB even at zero swing), and just misses it
-at ff_cold_low in video (78.9 dB). At ff_hot_low the gain at swing
-has no figure, because the bench's operating point moved 5.5 to 9.4 mV from its transient. These stand in
-`signoff/pending` (crossed_corners) and are not mended yet.
+Every loop margin holds, and the gain at ±0.4 V a side is 82.2 dB or more wherever the bench
+gives a figure. At ff_hot_low it gives none, because its operating point moves 6.4 mV (video)
+and 10.0 mV (stills) from the transient, against 5 mV allowed. Junction leakage there still moves
+the summing nodes by about 0.1 mV/µs at the end of the transient, so the transient is not a DC
+state. A scratch copy of the swing analysis, run from the bench's own operating point (outputs at
+1.305 and 0.513 V in video, 1.294 and 0.520 V in stills), read 82.5 and 85.3 dB. The block deck
+of the note on the OTA gain at 1.3 V out reads 81.7 and 84.2 dB with the outputs at 1.325 and
+0.525 V. Neither is a bench figure, so ff_hot_low stays in `signoff/pending` (crossed_corners).
 
-At sf the PMOS cascode boosters have no headroom. A ``signoff sim`` run of ota_loop at sf in video
-(schematic, commit 7097f62) read 74.52 dB at zero swing and 54.52 dB at swing again, and its swing
-operating point, printed from a scratch copy of the op_swing deck, showed:
-
-- The booster's PMOS diode loads (W = 2 µm, L = 4 µm) need 1.46 V of gate drive for their
-  2.15 µA at -40 C, so their drains sit at 0.16 V on a 1.62 V supply.
-- The booster pair's sources sit at 0.12 V, because the level shifters and the pair are slow
-  NMOS devices at this corner, so the pair has 0.03 to 0.06 V of Vds against a Vdsat of 0.12 V and
-  works in triode. The booster outputs rest at 0.18 V and no longer regulate.
-- The PMOS folding nodes sit 59 mV below their reference, and the cascode of the high output has
-  0.075 V of Vds, equal to its Vdsat, with 29 times the gds of its partner.
-
-Wider booster loads or a smaller level shift would give the pair its headroom back. Neither has
-been tried yet.
+Before commit d11e5fa this table read 54.5 / 72.6 dB at sf (54.52 dB again in video on commit
+7097f62) and 78.9 dB at ff_cold_low in video. At sf the PMOS threshold is 1.18 V, so the cascode
+gate must sit near 0.27 V. The boosters were then NMOS pairs under PMOS diode loads of L = 4 µm,
+which needed 1.46 V of gate drive, and the pairs worked in triode with their outputs resting at
+0.18 V. The boosters now drive the cascode gate from an NMOS mirror that reaches 0.1 V and take
+their inputs on a low-Vt PMOS pair. At sf in video the cascode gate sits at 0.27 V, the mirror's
+output device has 0.27 V against a Vdsat of 0.08 V, and the pair's tail has 0.12 V against
+0.07 V (block run, schematic). The note on the OTA gain at 1.3 V out gives the cause and the
+attempts.
 
 Phase generator
 ---------------
@@ -215,6 +213,3 @@ asks at sf and ff_cold_low, and the boundary at ff_cold_passives_high takes 41.2
 40 ns set for ss_cold. The spread of 1.78 is too wide for one timer to meet both bounds, so these
 stand in `signoff/pending` (crossed_corners), not mended. In stills pz is 179 to 267 ns, well
 above 80 ns, and the boundary takes at most 358 ns of the 1 µs period.
-
-The stills column of fs in the OTA table comes from a run on 2026-12-21 on a quieter machine,
-after the first one had run out of its 20 minutes.
