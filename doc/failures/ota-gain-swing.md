@@ -90,8 +90,8 @@ video it reads 78.35 dB against the bench's 78.46 dB, so the operating points be
 ## Fix
 
 - The folding sources, and every copy of their finger in the bias cell, are 10 µm by 0.5 µm per
-  finger instead of 5 µm by 1 µm. Gate area, current and the load on vbp stay the same, while
-  W/L is four times larger and Vdsat falls to 0.088 V at ss_hot. The vbpc generator is
+  finger instead of 5 µm by 1 µm. Gate area and current stay the same, while W/L is four
+  times larger and Vdsat falls to 0.088 V at ss_hot. The vbpc generator is
   unchanged, so the folding drop stays near 0.18 V there with 0.1 V above Vdsat.
 - Each booster now takes foldp and foldr on a low-Vt PMOS pair (8 µm by 2 µm) with an NMOS mirror
   load (8 µm by 8 µm), which can pull the cascode gate down to 0.1 V. Its tail is one folding
@@ -127,7 +127,7 @@ current.
 The low-Vt cascode has 2.5 times the gds of the regular one near its knee when hot, and the wider
 loads mend only the diode side of the pair, so neither was kept. Two tail fingers had looked
 faster through the Cf reset in a scratch copy of the mdac deck with the schematic OTA, but on the
-extracted core they gave 2 to 5 deg less reset margin (59.8 to 64.0 deg) and a cycle-2 gain of
+extracted core they gave about 3 deg less reset margin (59.8 to 64.0 deg) and a cycle-2 gain of
 3.0144 at tt against 3.0120, for 5 µA more, so commit d9ea55c returns to one finger. Its
 extraction is identical to that of eb42234.
 
