@@ -46,8 +46,10 @@ video   1         4 MHz        250 kS/s                    full
 stills  0         1 MHz        62.5 kS/s                   a quarter of the video bias
 ======  ========  ===========  ==========================  =============================
 
-The Cf reset pulse follows the mode: at least 20 ns in video and about 250 ns in stills, where
-the slower OTA needs the time to slew back and settle before the next amplify phase.
+The Cf reset pulse follows the mode: at least 20 ns in video and 258 to 335 ns in stills over
+the locked corners (clkgen bench on the schematic, commit 7df50f9). During the reset the MDAC
+outputs are held at vcm, so the summing nodes start every amplify phase at vcm whatever the
+previous residue was.
 
 Operation
 ---------
