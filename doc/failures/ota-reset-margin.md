@@ -17,3 +17,10 @@ A lower tail lowers the crossover, and a larger share of folding current in the 
 The 0.45 pF load then turned out to be too slow for the reset itself. In a transient of the ota_loop circuit at tt in video with a residue of 0.8 V and a second boundary (pz high for 20 ns), the outputs slewed at about 16 V/us, from the 12.5 uA that a folded cascode can steer into each output, and at the end of pz they were still 0.16 V apart. The summing nodes followed, so their parasitic charge would be carried into the next cycle. With 50 fF a side the outputs are within 3 mV of each other after 17 ns at tt and within 8 mV when pz ends at ss_cold, the differential Cf voltage at the opening of pz is 1 to 2 mV, and ota_loop still gives 61 deg at ff_hot in video. In stills the outputs settle 20 ns before the end of the 80 ns pz.
 
 The folding sources now have 13 unit fingers against 10 in the tail. In operating points of the OTA and its bias alone, with both inputs at 0.9 V, the folding current is 1.30 to 1.35 times the tail at every corner in both modes.
+
+Later the array gained a clamp that holds each output at vcm while pz is high (Later-cycle gain
+on the extracted core). The reset loop then drives the clamp's 0.5 to 1.5 kOhm instead of its
+own outputs alone, and its gain can stay below 1 at every frequency: ota_loop read a peak reset
+loop gain of -8.24 dB at ss_hot in video (`signoff sim` on the merged OTA and clamp, outside CI).
+Such a loop cannot ring, so the bench prints its margin as 180 deg, and where the gain does reach
+1 it prints the margin at the crossing as before.
