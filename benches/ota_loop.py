@@ -332,7 +332,7 @@ def main():
 
     # CF RESET
     # pz closes the OTA on itself, so only the CMFB output needs its servo. The clamp holds the
-    # outputs at vcm through about 1 kOhm, so the loop gain can stay below 1 at every frequency.
+    # outputs at vcm through a few kOhm, so the loop gain can stay below 1 at every frequency.
     # Such a loop cannot ring, and its margin is printed as 180 deg.
     try:
         held = holds(reset, held=("vcmfb_x",))

@@ -19,7 +19,7 @@ The 0.45 pF load then turned out to be too slow for the reset itself. In a trans
 The folding sources now have 13 unit fingers against 10 in the tail. In operating points of the OTA and its bias alone, with both inputs at 0.9 V, the folding current is 1.30 to 1.35 times the tail at every corner in both modes.
 
 Later the array gained a clamp that holds each output at vcm while pz is high (Later-cycle gain
-on the extracted core). The reset loop then drives the clamp's 0.5 to 1.5 kOhm instead of its
+on the extracted core). The reset loop then drives the clamp's resistance to vcm instead of its
 own outputs alone, and its gain can stay below 1 at every frequency: ota_loop read a peak reset
 loop gain of -8.24 dB at ss_hot in video (`signoff sim` on the merged OTA and clamp, outside CI).
 Such a loop cannot ring, so the bench prints its margin as 180 deg, and where the gain does reach
