@@ -86,6 +86,11 @@ capacitances are Magic's, line for line.
 The operating point shift moved from 0.051 to 0.317 mV and out_cm_mv from 3.94 to 4.30 mV at
 ss_cold in stills, which is what the converter's configuration reads on the same folded OTA.
 
+The folded OTA did not stay in the drawn core's configuration. `make extract` reads Magic's
+netlist through that configuration before it folds the fingers, and in a fresh clone the folded
+file does not exist yet, so extraction failed. The drawn core's loop bench now reads Magic's
+netlist as written, with `--differential-only` still in place.
+
 ### Broken common-mode loop
 
 With the CMFB polarity fault the outputs run to the upper rail once the preset ends, and the
