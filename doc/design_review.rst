@@ -161,16 +161,18 @@ revised. Their findings, the fixes taken and what now covers each:
      - At 1.62 V with the outputs at 1.30 and 0.50 V the PMOS cascode is in triode at ss_hot,
        so the OTA gives 41 dB at ±0.4 V a side and the mdac gain reads 2.9817.
      - high
-     - Gain-boosted PMOS cascodes held at a replica of the folding node, L = 4 NMOS cascodes
-       and sinks, folding sources at 0.14 to 0.20 V.
+     - Gain-boosted PMOS cascodes, whose boosters take a low-Vt PMOS pair on an NMOS mirror so
+       that the cascode gate can sit at 0.27 V, L = 4 NMOS cascodes and sinks, and folding
+       sources at W/L = 20 (Vdsat 0.088 V at ss_hot).
      - Project row ``ota_gain_swing`` (79 dB at ±0.4 V a side, every corner, both modes) and
        ``mdac_gain``.
    * - F2
      - In the Cf reset (pz high, pa open) the OTA closes on itself with 35 to 39° of margin,
        and the first boosted OTA rang there. The folding current was 0.9 of the tail.
      - high
-     - Tail cut to 25 µA, folding sources at 1.3 times the tail, L = 4 boosters, 50 fF on each
-       output.
+     - Tail cut to 25 µA, folding sources at 1.3 times the tail, 50 fF on each output, and
+       later a clamp that holds the outputs at vcm while pz is high, so the reset loop drives
+       the clamp and cannot ring.
      - Project row ``ota_reset_pm`` (45° at every corner, both modes).
    * - F3
      - At xtrtol = 7 one 2.4 ns step set two NOR latches of clkgen with their set inputs at 0 V,
