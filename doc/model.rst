@@ -101,8 +101,8 @@ model_linearity.csv (DNL and INL a code) and model_spectrum.csv (dB below the si
 Results
 -------
 
-The figures below come from `signoff sim` runs of the model bench, one a corner, on commit
-7836d1f in video, with the MDAC core extracted and the other blocks on their schematics. The
+The figures below come from the model bench in the `.ci/run` of commit aa34ee3, one run a
+corner, in video, with the MDAC core extracted and the other blocks on their schematics. The
 model's own figures use the noise estimate above.
 
 .. list-table::
@@ -114,95 +114,89 @@ model's own figures use the noise estimate above.
      - ss_hot
      - ff_hot
    * - SNDR (dB), limit 55, stretch 58
-     - 60.47
-     - 57.21
-     - 60.24
-     - 58.62
+     - 60.29
+     - 60.52
+     - 60.22
+     - 60.15
    * - largest DNL (LSB), limit 0.5
-     - 0.342
-     - 1.227 (missed)
-     - 0.243
-     - 0.763 (missed)
+     - 0.195
+     - 0.369
+     - 0.211
+     - 0.242
    * - largest INL (LSB)
-     - 0.376
-     - 1.275
-     - 0.408
-     - 0.798
+     - 0.340
+     - 0.306
+     - 0.318
+     - 0.291
    * - code difference, model to transistors (LSB), limit 2
-     - 1
      - 0
      - 0
-     - 2
+     - 0
+     - 0
    * - transistor codes / model codes at codes 32 and 991
-     - 30, 991 / 30, 990
-     - 30, 991 / 30, 991
-     - 30, 991 / 30, 991
-     - 28, 991 / 30, 991
+     - 29, 989 / 29, 989
+     - 30, 990 / 30, 990
+     - 29, 990 / 29, 990
+     - 28, 989 / 28, 989
    * - g_1 / g_2
-     - 3.0049 / 2.9977
-     - 3.0043 / 3.0247
-     - 3.0029 / 2.9950
-     - 3.0009 / 2.9852
-   * - DAC level spacing as a gain, 3 (L(c + 2) - L(c)) / Vref
-     - 2.9986
-     - 3.0000
-     - 2.9974
-     - 2.9925
+     - 3.0036 / 2.9989
+     - 3.0014 / 2.9970
+     - 3.0023 / 2.9982
+     - 3.0049 / 2.9993
+   * - DAC level spacing as a gain, 3 (L(c + 2) - L(c)) / Vref, averaged
+     - 2.9972
+     - 2.9971
+     - 2.9970
+     - 2.9969
    * - cycle-1 offset o_1 (mV)
-     - -8.9
-     - -4.9
-     - -4.6
-     - -7.5
+     - -4.2
+     - -3.4
+     - -3.4
+     - -5.2
    * - largest threshold error (mV)
      - +3.1
      - +3.1
      - +3.1
      - -4.9
    * - n_s / n_a (uV rms)
-     - 136 / 553
-     - 127 / 455
-     - 152 / 579
-     - 144 / 658
+     - 136 / 561
+     - 127 / 466
+     - 152 / 585
+     - 144 / 652
    * - largest residue fit error (mV)
-     - 6.7
-     - 1.7
-     - 5.3
-     - 9.3
-   * - bench run time (minutes)
-     - 8.3
-     - 8.3
-     - 8.4
-     - 8.8
+     - 0.18
+     - 0.13
+     - 0.18
+     - 0.20
+   * - residue record / transistor conversion (minutes)
+     - 9.9 / 4.1
+     - 10.1 / 4.0
+     - 8.8 / 3.8
+     - 10.3 / 3.7
 
 The DNL follows the interstage error, the gain of a cycle against the spacing of the DAC levels
-that the later cycles assume. At tt and ss_hot it is 0.2 % in cycle 1 and under 0.1 % later.
-At ss_cold the later cycles amplify by 3.0247 against a spacing of 3.0000 (0.83 %), and at
-ff_hot by 2.9852 against 2.9925 (-0.24 %), so model_dnl is missed there. This is the later-cycle
-gain error that the mdac bench reports (`signoff/pending`, mdac_gain). At ss_cold it is the
-whole cause, while at ff_hot 0.51 LSB remains with the later gain set to the spacing (failure
-note Model DNL at ss_cold and ff_hot). The random comparator offsets of the fixed seed reach
--29 mV on the +Vref/3 comparator, so residues reach about 0.49 V and the curve T counts. The two benches split the
-residue differently: the mdac bench fits each cycle's gain with the levels of cycle 1 and no
-offset of its own, while the model fits one set of levels, an offset for cycle 1 and a gain for
-each, so their gains differ by up to 0.4 %. The interstage error, which sets the DNL, is the
-figure to compare.
+that the later cycles assume. The later cycles amplify by 2.9970 to 2.9993 against spacings of
+2.9969 to 2.9972, within 0.08 %, and cycle 1 by 3.0014 to 3.0049, 0.15 to 0.27 % above them.
+The two benches split the residue differently: the mdac bench fits each cycle's gain with the
+levels of cycle 1 and no offset of its own, while the model fits one set of levels, an offset
+for cycle 1 and a gain for each, so their gains differ by up to 0.1 %. The interstage error,
+which sets the DNL, is the figure to compare.
 
-The largest residue fit error is 0.3 to 2.1 mV over the corners for the points whose ideal
-residue lies within Vref/2, and 1.3 to 9.3 mV for the second residues of +-0.45 to +-0.75 V,
-which a cubic does not follow. Those come after first residues of +-0.25 to +-0.34 V, and we
-suspect the unfinished Cf reset there too, but have not shown it. The curve T is therefore a
-smooth estimate over the large residues, not an exact one.
+Every residue of the record, large ones included, lies within 0.20 mV of the fitted transfer at
+every corner. Before the Cf reset held the outputs at vcm, the second residues of ±0.45 to
+±0.75 V missed a cubic by up to 9.3 mV (Model DNL at ss_cold and ff_hot).
 
 The threshold ramp reads din when q rises, so each threshold is read up to 2 mV high, far
 inside the 133 mV that the redundancy absorbs.
 
-The bench takes 8.3 to 8.8 minutes a corner on one core, of which the residue record takes 291
-to 314 s and the transistor conversion 170 to 185 s, with other simulations sharing the machine.
+The bench takes 13.3 to 14.6 minutes a corner on one core in CI, of which the residue record
+takes 8.8 to 10.3 and the transistor conversion 3.7 to 4.1, with seven other runs on the
+machine. That is over the 10 minutes it should take (ci_time in `signoff/pending`).
 
 With tests/faults/dac_reference.patch applied to a copy of the project and the layout drawn
-again, the model bench at tt read dnl_lsb = 12.49 and sndr_db = 14.85 (`signoff sim` on commit
-3fe682d). The residues then miss their fit by up to 129 mV, and the fitted levels carry the
-0.4 V error of the faulty unit.
+again, the model bench at tt read dnl_lsb = 11.47 and sndr_db = 15.00 in the fault run of the
+same `.ci/run`. The residues then miss their fit by up to 122 mV, and the fitted levels carry
+the 0.4 V error of the faulty unit.
 
 Tests
 -----

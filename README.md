@@ -29,10 +29,9 @@ leaves, and every bench that includes it simulates their extraction.
 
 ## Results
 
-The figures below come from the `.ci/run` of commit db262a0 in a clean clone with an empty HOME
-on 2026-12-21, which ended with SIGNOFF OPEN on mdac_core and SIGNOFF FAIL on rajcyclicradix, only because the
-DAC reference fault could not be judged while model_dnl fails without it; that fault now stands in
-`signoff/pending`, as signoff's message asks, and the run was not repeated since. Benches that hold the MDAC
+The figures below come from the `.ci/run` of commit aa34ee3 in a clean clone beside the
+project with an empty HOME on 2026-12-21, which ended with SIGNOFF OPEN on both configurations.
+Later commits change documents, comments and `signoff/pending` only. Benches that hold the MDAC
 core simulate its extracted layout, and the other blocks are schematics with estimated wire
 loads. Model rows come from the behavioural model with parameters measured on transistors at
 the same corner (the extracted core with the other blocks on schematic). Limits are the
@@ -41,34 +40,37 @@ specification's, except the project rows marked as such. Pairs are video / still
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.714 | 0.714 | 0.714 | 2.571 |
-| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 1.143 | | | |
-| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.429 | 0.429 | 0.571 | 1.143 |
-| Largest residue, 250 kS/s (V) | 0.8 | 0.404 | 0.403 | 0.393 | 0.393 |
-| Largest residue, 62.5 kS/s (V) | 0.8 | 0.388 | 0.395 | 0.365 | 0.401 |
-| Power, 250 kS/s (mW) | 1.0 at tt | 0.398 | | | |
+| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.857 | 1.143 | 0.429 | 0.714 |
+| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 0.857 | | | |
+| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.571 | 0.429 | 0.714 | 0.429 |
+| Largest residue, 250 kS/s (V) | 0.8 | 0.397 | 0.404 | 0.396 | 0.414 |
+| Largest residue, 62.5 kS/s (V) | 0.8 | 0.388 | 0.379 | 0.373 | 0.401 |
+| Power, 250 kS/s (mW) | 1.0 at tt | 0.394 | | | |
 | Power, 62.5 kS/s (mW) | 0.35 at tt | 0.257 | | | |
-| First conversion after start-up (LSB), stills is a project row | 1 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
-| MDAC gain, cycle 1 | 2.991 to 3.009 | 3.0024 / 3.0033 | 3.0005 / 3.0014 | 3.0008 / 3.0005 | 3.0054 / 3.0056 |
-| MDAC gain, cycle 2 | 2.991 to 3.009 | 3.0062 / 2.9960 | 3.0209 (missed) / 2.9992 | 3.0066 / 2.9966 | 3.0076 / 2.9973 |
-| Phase margin, differential loop (deg) | 60 | 89.0 / 88.8 | 93.1 / 89.8 | 90.7 / 89.3 | 87.3 / 88.9 |
-| Phase margin, common-mode loop (deg) | 50 | 77.1 / 74.4 | 74.8 / 72.9 | 75.2 / 73.5 | 79.1 / 75.7 |
-| Phase margin in the Cf reset (deg), project row | 45 | 63.7 / 61.8 | 61.0 / 61.2 | 63.6 / 63.6 | 64.4 / 62.5 |
-| OTA gain at ±0.4 V a side (dB), project row | 79 | 86.4 / 88.5 | 84.9 / 87.7 | 78.46 (missed) / 84.3 | 84.7 / 87.9 |
+| First conversion after start-up (LSB), stills is a project row | 1 | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 |
+| MDAC gain, cycle 1 | 2.991 to 3.009 | 3.0028 / 3.0023 | 3.0005 / 3.0005 | 3.0007 / 2.9987 | 3.0038 / 3.0034 |
+| MDAC gain, cycle 2 | 2.991 to 3.009 | 2.9998 / 2.9976 | 2.9960 / 2.9972 | 2.9957 / 2.9961 | 2.9964 / 2.9965 |
+| Phase margin, differential loop (deg) | 60 | 85.8 / 87.3 | 90.4 / 88.3 | 88.5 / 88.4 | 84.1 / 87.4 |
+| Phase margin, common-mode loop (deg) | 50 | 76.7 / 74.4 | 74.9 / 73.4 | 75.0 / 73.4 | 78.5 / 75.3 |
+| Phase margin in the Cf reset (deg), project row | 45 | 180 / 180 | 180 / 180 | 180 / 180 | 180 / 180 |
+| OTA gain at ±0.4 V a side (dB), project row | 79 | 87.0 / 88.1 | 86.6 / 87.4 | 81.2 / 82.8 | 85.4 / 87.3 |
 | Comparator offset sigma, 30 samples (mV) | 12 at tt | 5.79 | | | |
 | +2Vref/3 offset at an input common mode of 0.88 / 0.92 V (mV), project row | ±50 at ss_cold | | +7.3 / -5.2 | | |
-| DC error at an input common mode of 0.88 / 0.92 V (LSB), project row | 4 at ss_cold | | 0.714 / 0.429 | | |
-| Largest switch time constant over 0.5 to 1.3 V (ns), project row | 10 | 0.94 | 2.94 | 1.90 | 0.59 |
-| Cf reset length (ns), project rows | 20 / 80 | 26.9 / 250.8 | 22.6 / 212.3 | | 26.0 / 244.9 |
-| Clock edge to pa rise, video (ns), project row | 40 | 37.1 | 35.9 | | 34.9 |
-| Model SNDR, 250 kS/s (dB) | 55 (stretch 58) | 60.33 | 59.50 | 60.20 | 59.55 |
-| Model DNL, 250 kS/s (LSB) | 0.5 | 0.483 | 0.688 (missed) | 0.227 | 0.432 |
-| Model INL, 250 kS/s (LSB) | | 0.527 | 0.746 | 0.392 | 0.639 |
-| Model against transistors, two DC inputs (LSB) | 2 | 1 | 0 | 0 | 1 |
-| DC error at -40 C and 1.62 V, 250 kS/s (LSB), stretch row | 4 | 0.714 | | | |
+| DC error at an input common mode of 0.88 / 0.92 V (LSB), project row | 4 at ss_cold | | 0.857 / 0.714 | | |
+| Largest switch time constant over 0.5 to 1.3 V (ns), project row | 10 | 0.95 | 2.97 | 1.92 | 0.60 |
+| Cf reset length (ns), project rows | 20 / 80 | 27.0 / 288.8 | 26.4 / 273.7 | | 24.0 / 258.2 |
+| Clock edge to pa rise, video (ns), project row | 40 | 34.7 | 37.0 | | 30.8 |
+| Model SNDR, 250 kS/s (dB) | 55 (stretch 58) | 60.29 | 60.52 | 60.22 | 60.15 |
+| Model DNL, 250 kS/s (LSB) | 0.5 | 0.195 | 0.369 | 0.211 | 0.242 |
+| Model INL, 250 kS/s (LSB) | | 0.340 | 0.306 | 0.318 | 0.291 |
+| Model against transistors, two DC inputs (LSB) | 2 | 0 | 0 | 0 | 0 |
+| DC error at -40 C and 1.62 V, 250 kS/s (LSB), stretch row | 4 | 1.143 | | | |
 
-The phase generator's other rows (boundary order, non-overlap, shortest pulse, rail excursion,
-refresh swaps) are met at tt, ss_cold and ff_hot in both modes. The logic bench has no failure
+In the Cf reset the array holds the OTA's outputs at vcm, and the reset loop's gain stays below
+1 at every corner (its peak reads -3.2 to -25.2 dB), so it cannot ring and ota_loop prints its
+margin as 180 deg. The phase generator's other rows (boundary order and its gap, non-overlap,
+shortest pulse, rail excursion, refresh swaps, glitches on quiet lines and the sequencer word's
+0.74 ns skew) are met at tt, ss_cold and ff_hot in both modes. The logic bench has no failure
 and no unknown output. In the drawn-core configuration (`signoff/mdac_core.toml`) the leaves are
 DRC and LVS clean, and the coupling rows are met; the differential loop margin on the extracted
 leaves stays open only because its bench also holds undrawn cells (`signoff/pending`).
@@ -79,11 +81,11 @@ and 0.095 ns at the fast one (hold in both, 5 % derate), and a clock-to-output d
 (slow) and 0.861 ns (fast). The logic takes 40.8 µW at the typical corner at 250 kS/s, with its
 switching activity recorded from the routed netlist in Icarus while it converts one uniformly
 drawn input in every conversion. The power rows above count every analog block on transistors
-and not the logic, so the converter takes about 0.44 mW at 250 kS/s with it.
+and not the logic, so the converter takes about 0.43 mW at 250 kS/s with it.
 
-The cycle-2 MDAC gain in video at ss_cold, the OTA gain at swing at ss_hot in video and the
-model's DNL at ss_cold are missed and stand in `signoff/pending` with their causes. The model's
-DNL at tt scatters by about ±0.3 LSB with the simulator's tolerance (`doc/model.rst`).
+Every row of the specification is met at the locked corners. What stays open is the OTA's gain
+figure at one crossed corner, the loop margin of the drawn core's own configuration (a limit of
+the sign-off tool) and the CI run time, each in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -132,33 +134,32 @@ and every part of the specification not built yet, is listed with its reason in
 Each bench run is one ngspice process on one core, except the flow, which runs OpenROAD on two
 threads. The times below are wall-clock minutes of each run in the `.ci/run` named under
 Results, on 8 cores, read from the run folders' file times. The two configurations ran side by
-side, so each run shared the machine with more work than it has cores and the minutes are
-longer than the CPU time of a run alone. That `.ci/run` took 99 minutes: the specification
-rows of both configurations together took 43, and the planted faults took 55, almost all of it in
-the CMFB fault, whose eight ota_loop reruns ran one after another and took 4 to 10 minutes each
-with the common-mode loop broken. This is far over the 45 minutes allowed and the 30 aimed at
-(`ci_time` in `signoff/pending`).
+side, and each run shared the machine with seven others, so the minutes are longer than the CPU
+time of a run alone. That `.ci/run` took 75 minutes and 425 CPU-minutes: the specification rows took 51 (the
+drawn core's configuration was done after 4), and the planted faults 24, nearly all of it the DAC
+reference fault's four model reruns, two at a time. This is over the 45 minutes allowed and the
+30 aimed at (`ci_time` in `signoff/pending`).
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 11.4 to 14.5 | 91 |
-| mdac | 8 | 5.7 to 10.8 | 65 |
-| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` | 1.7 to 3.5, and 4.7 to 8.3 | 21 and 52 |
-| startup | 8 (4 corners in each mode) | 4.3 to 5.4 | 39 |
-| convert_stills4 | 4 | 6.8 to 10.3 | 37 |
-| model | 4 | 8.3 to 9.0 | 35 |
-| convert_stills | 1 | 16.2 | 16 |
-| clkgen | 6 | 1.4 to 1.6 | 9 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 11.9 to 14.7 | 88 |
+| mdac | 8 | 6.5 to 12.2 | 73 |
+| model | 4 | 13.3 to 14.6 | 57 |
+| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` (differential loop only) | 2.9 to 11.2, and 1.8 to 3.6 | 56 and 21 |
+| startup | 8 (4 corners in each mode) | 4.3 to 7.2 | 43 |
+| convert_stills4 | 4 | 6.6 to 9.0 | 33 |
+| convert_stills | 1 | 14.8 | 15 |
+| flow | 1 (two threads) | 7.7 | 15 |
+| clkgen | 6 | 1.4 to 2.0 | 10 |
 | switches | 4 | 1.7 to 1.9 | 7 |
-| flow | 1 (two threads) | 6.8 | 14 |
-| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.1 to 0.2 | 7 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.2 | 6 |
 | logic | 1 | 0.4 | 0.4 |
 
-The planted faults rerun ota_loop (CMFB fault) and model (DAC reference fault) at every corner,
-and the logic bench once. Since that run, ota_loop skips its swing transient when the
-common-mode loop has no margin, so the CMFB fault's rerun at tt in video took 2.9 minutes in a
-`signoff sim` of a patched copy, against about 6 in the run above; the whole CI has not been run
-with it.
+The planted faults rerun ota_loop (CMFB fault), model (DAC reference fault) at every corner, and
+the logic bench once. With the common-mode loop broken, ota_loop stops once both outputs have
+left vcm by 0.3 V, so the CMFB fault's eight reruns took 0.2 to 0.5 minutes each. The model
+reruns took 10.5 to 11.7 minutes each. The model bench is over the 10 minutes it should take,
+because its residue record now takes Gear integration (8.9 to 10.3 minutes of it in this run).
 
 ## Files
 
