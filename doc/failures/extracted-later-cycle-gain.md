@@ -85,3 +85,10 @@ The tt runs at the two tolerances differ by 0.11 % in cycle 2. At trtol 1 the cy
 miss a straight line through the cycle-1 levels by a steady 2.9 to 4.4 mV, and at the
 configuration's trtol of 7 by 0 to 4.5 mV from one residue to the next. The mdac bench keeps
 the configuration's tolerance, because its row allows ±0.3 % and the scatter is a third of that.
+
+The clamp also upset the switches bench. Its reset group steps the output against a summing
+node on the staircase, and with the clamp in place the sensed current included the clamp's
+current to vcm, so tau_reset read 1.035 ns at ss_cold against 2.037 ns before (`signoff sim`
+of switches, both commits). The clamp's vcm pin in that group now goes to the drive ahead of the
+sense source, which reads pz alone again (2.12 ns), and the clamp has a group of its own with
+the OTA's and CMFB's output capacitance beside it (1.48 ns at ss_cold at twice the width).
