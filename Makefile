@@ -54,10 +54,12 @@ crossed: rtl
 layout:
 	$(LAYOUT_PYTHON) layout/mdac_core.py
 
-# Magic's extraction of the drawn OTA, with its parallel fingers folded into one device each
+# Magic's extraction of the drawn OTA and of the assembled core, with their parallel fingers
+# folded into one device each
 extract: layout
-	signoff extract signoff/mdac_core.toml ota
+	signoff extract signoff/mdac_core.toml ota mdac_core
 	$(PYTHON) layout/fold_fingers.py build/extracted/ota.spice build/folded/ota.spice
+	$(PYTHON) layout/fold_fingers.py build/extracted/mdac_core.spice build/folded/mdac_core.spice
 
 picture: layout
 	$(LAYOUT_PYTHON) layout/picture.py

@@ -787,6 +787,73 @@ def ota(pin_top):
                 [("outp", "outn")], {"left": left, "right": right}, pin_top)
 
 
+# ASSEMBLED CORE
+# The leaves abut left to right, so their side pins meet. Each port of the core is labelled in
+# the top cell on a square of the metal under the leaf's own label of that net.
+
+CORE_PORTS = {
+    "mdac_array": ["vinp", "vinn", "outp", "outn", "refp", "refn", "vcm", "t1", "t2", "t3", "t4",
+                   "t5", "ps", "psb", "pe", "peb", "pr", "prb", "pa", "pab", "pz", "pzb", "vdd",
+                   "vss"],
+    "ota": ["vbn", "vbnc", "vbp", "vbpc"],
+    "cmfb": ["vbref", "p1", "p1b", "p2", "p2b", "pst", "pstb"],
+}
+
+# The array and the CMFB each take vcm on a track of their own, with the OTA between them. A
+# third-metal strap below the core joins the two, with its drops where no third metal of either
+# leaf runs below the track.
+VCM_DROPS = {"mdac_array": 140.0, "cmfb": 3.3}
+VCM_STRAP_Y = -24.5  # 2.3 um below the leaves, clear of the summing-node pins
+
+
+def leaf_labels(layout, cell):
+    labels = {}
+    for layer in ("m1", "m2"):
+        index = layout.layer(*LAYERS[layer + ".label"])
+        for shape in cell.shapes(index).each():
+            if shape.is_text():
+                text = shape.dtext
+                labels.setdefault(text.string, []).append((layer, text.x, text.y))
+    return {net: sorted(places) for net, places in labels.items()}
+
+
+def assemble(leaves):
+    core = db.Layout()
+    core.dbu = 0.001
+    top = core.create_cell("mdac_core")
+    draw = Drawing(core, top)
+    x = 0
+    offsets = {}
+    for name in leaves:
+        core.read(os.path.join(OUT, name + ".gds"))
+        child = core.cell(name)
+        box = child.bbox()
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, 0)))
+        offsets[name] = (x - box.left) * core.dbu
+        x += box.width()
+
+    # port labels
+    for name, ports in CORE_PORTS.items():
+        labels = leaf_labels(core, core.cell(name))
+        for port in ports:
+            if port not in labels:
+                sys.exit("mdac_core: %s has no label for port %s" % (name, port))
+            layer, lx, ly = labels[port][0]
+            draw.square(layer, offsets[name] + lx, ly, 0.3)
+            draw.label(layer, port, offsets[name] + lx, ly)
+
+    # vcm strap
+    ends = []
+    for name, drop_x in VCM_DROPS.items():
+        track_y = leaf_labels(core, core.cell(name))["vcm"][0][2]
+        x = offsets[name] + drop_x
+        via2_on(draw, x, track_y)
+        drop(draw, x, VCM_STRAP_Y - 0.2, track_y + 0.2)
+        ends.append(x)
+    draw.box("m3", min(ends) - 0.2, VCM_STRAP_Y - 0.2, max(ends) + 0.2, VCM_STRAP_Y + 0.2)
+    return core
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     leaves = {"mdac_array": mdac_array, "ota": ota, "cmfb": cmfb}
@@ -795,19 +862,7 @@ def main():
     pin_top = min(build(0.0)[1] for build in leaves.values()) - 1.0
     for name, build in leaves.items():
         build(pin_top)[0].write(os.path.join(OUT, name + ".gds"))
-
-    # assembled core for the picture, leaves abutting left to right
-    core = db.Layout()
-    core.dbu = 0.001
-    top = core.create_cell("mdac_core")
-    x = 0
-    for name in leaves:
-        core.read(os.path.join(OUT, name + ".gds"))
-        child = core.cell(name)
-        box = child.bbox()
-        top.insert(db.CellInstArray(child.cell_index(), db.Trans(x - box.left, 0)))
-        x += box.width()
-    core.write(os.path.join(OUT, "mdac_core.gds"))
+    assemble(leaves).write(os.path.join(OUT, "mdac_core.gds"))
     unit_reference().write(os.path.join(OUT, "mdac_unit.gds"))
 
 
