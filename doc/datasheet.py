@@ -23,9 +23,12 @@ ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
-# Benches whose decks hold the drawn core simulate its extraction; the rest is schematic.
+# Decks that include the core level simulate the assembled core's extraction, and command
+# benches that list the core's leaves simulate each leaf's own; the rest is schematic.
 CORE_CELLS = {"ota", "cmfb", "mdac_array"}
 DRAWN_LEVELS = {"adc_top", "adc_analog", "mdac_core"}
+ASSEMBLED = "extracted assembled core, other blocks schematic"
+LEAVES = "extracted core leaves, other blocks schematic"
 SOURCE_OF_BENCH = {
     "model": "model",
     "logic": "RTL in Icarus",
@@ -76,9 +79,10 @@ def bench_sources():
             continue
         if "deck" in bench:
             drawn = bool(deck_subcircuits(ROOT / bench["deck"]) & (CORE_CELLS | DRAWN_LEVELS))
+            sources[name] = ASSEMBLED if drawn else "schematic"
         else:
             drawn = bool(set(bench.get("cell", [])) & CORE_CELLS)
-        sources[name] = "extracted core, other blocks schematic" if drawn else "schematic"
+            sources[name] = LEAVES if drawn else "schematic"
     return sources
 
 
@@ -190,7 +194,7 @@ def plot_residue(run, label):
     axis.set_title("Residue transfer, 250 kS/s, tt")
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    save(figure, "residue.png", f"extracted core with forced digits, ideal lines in grey; model bench at tt; {label}")
+    save(figure, "residue.png", f"extracted core leaves with forced digits, ideal lines in grey; model bench at tt; {label}")
 
 
 def plot_linearity(run, label):
@@ -253,7 +257,7 @@ def plot_timing(run, label):
     for axis in axes:
         axis.grid(alpha=0.3)
     axes[0].set_title("One conversion at 250 kS/s, tt")
-    save(figure, "timing.png", f"extracted core, other blocks schematic; convert_video at tt; {label}")
+    save(figure, "timing.png", f"{ASSEMBLED}; convert_video at tt; {label}")
 
 
 def flow_figures(run):

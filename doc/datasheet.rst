@@ -88,8 +88,8 @@ Residue transfer
 
 .. figure:: plots/residue.png
 
-   Residues of cycle 1 and of a later cycle against their inputs on the extracted MDAC core,
-   with each digit forced, 250 kS/s, typical corner. The grey lines are the ideal transfer over
+   Residues of cycle 1 and of a later cycle against their inputs on the extracted leaves of
+   the MDAC core (model bench), with each digit forced, 250 kS/s, typical corner. The grey lines are the ideal transfer over
    the range where each digit is decided; the later-cycle points beyond ±0.4 V come from digits
    forced outside that range to reach large residues.
 
@@ -113,8 +113,17 @@ Electrical characteristics
 --------------------------
 
 Each row below is a row of the specification or a project row, with its limit. The source
-column says whether the figure comes from the model, from the schematic, or from benches that
-simulate the extracted MDAC core with the other blocks on schematic.
+column says where each figure comes from:
+
+- the assembled core's extraction: the mdac, converter and startup benches simulate mdac_core
+  as it is placed, extracted as one cell, so the wiring where the leaves abut and the
+  coupling between neighbouring leaves are in these runs;
+- the leaves' extraction: the loop bench and the model's block runs place ota, cmfb and
+  mdac_array apart, each from its own extraction, joined by the netlist's wires, because
+  they break the loops and reach the summing nodes;
+- the model, or the schematic.
+
+In every run the blocks outside the core are schematics with estimated wire loads.
 
 .. include:: datasheet_tables.rst
 
@@ -127,4 +136,6 @@ Layout
 
 .. figure:: layout.png
 
-   The MDAC core: OTA, CMFB and the common-centroid capacitor array as three abutting leaves.
+   The MDAC core: the common-centroid capacitor array, the OTA and the CMFB as three abutting
+   leaves. Every port is labelled in the assembled cell, and a third-metal strap below the
+   core joins the array's vcm to the CMFB's.

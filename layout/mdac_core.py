@@ -803,7 +803,7 @@ CORE_PORTS = {
 # third-metal strap below the core joins the two, with its drops where no third metal of either
 # leaf runs below the track.
 VCM_DROPS = {"mdac_array": 140.0, "cmfb": 3.3}
-VCM_STRAP_Y = -24.5  # 2.3 um below the leaves, clear of the summing-node pins
+VCM_STRAP_Y = -30.0  # 7.8 um below the leaves, where the strap adds 0.03 fF to sumn
 
 
 def leaf_labels(layout, cell):
