@@ -239,3 +239,8 @@ revised. Their findings, the fixes taken and what now covers each:
      - medium
      - Removed with F3.
      - As F3.
+   * - F13
+     - The assembled core had no port labels, so it was never extracted or checked by LVS.
+     - low
+     - Ports labelled in its top cell, a vcm strap, converter decks on its extraction.
+     - ``lvs:mdac_core``, ``mdac_gain``.

@@ -22,8 +22,10 @@ sequencer's overlap-and-add recovers. A speed pin selects 250 kS/s video (4 MHz 
        res_held, parity ──► clkgen (and speed, rst_n) ──► every switch; code[9:0], done
 ```
 
-The MDAC core (ota, cmfb, mdac_array) is drawn by `layout/mdac_core.py` as three abutting
-leaves, and every bench that includes it simulates their extraction.
+The MDAC core is drawn by `layout/mdac_core.py` as three abutting leaves (mdac_array, ota and
+cmfb) in one cell, mdac_core, whose every port is labelled in its top cell. A third-metal strap
+below the leaves joins the array's vcm to the CMFB's. The assembled cell is DRC clean, matches
+`levels/mdac_core.spice` and is extracted as one cell.
 
 ![MDAC core layout](doc/layout.png)
 
@@ -93,16 +95,16 @@ the sign-off tool) and the CI run time, each in `signoff/pending` with its reaso
 |---|---|
 | `make test` | installs the Python packages of requirements.txt, runs the measurement tests (pytest) and the sequencer's logic bench in Icarus |
 | `make convert` | one conversion run of eight DC inputs at 250 kS/s at the typical corner, with the code table printed |
-| `make layout` | draws the MDAC core leaves into build/gds with `$PYTHON_EXE` |
-| `make extract` | extracts the drawn OTA with `signoff extract` and folds its parallel fingers into build/folded/ota.spice, which the models configuration simulates |
+| `make layout` | draws the MDAC core leaves and the assembled core into build/gds with `$PYTHON_EXE` |
+| `make extract` | extracts the drawn OTA and the assembled core with `signoff extract` and folds their parallel fingers into build/folded/, which the models configuration simulates |
 | `make picture` | renders doc/layout.png from the drawn core |
 | `make datasheet RUN="..."` | regenerates doc/datasheet_tables.rst and the plots in doc/plots from the last whole sign-off run in build/signoff/rajcyclicradix, naming that run as RUN |
 | `make flow` | the sequencer through the stock OpenROAD flow on sky130hd (2 threads, about 6 minutes, under build/flow), with route violations, slack at the slow and fast corners, clock-to-output delays and logic power printed |
 | `make signoff` | `signoff run signoff/rajcyclicradix.toml`, every bench at every corner |
 | `make crossed` | the shortest bench of each block at crossed corners (benches/crossed.toml), outside CI |
 
-CI (`.ci/run`) installs its packages, runs `make test`, draws the layout and folds the OTA's
-extraction, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
+CI (`.ci/run`) installs its packages, runs `make test`, draws the layout and folds the
+extractions of the OTA and the assembled core, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`,
 side by side.
 
 ## Tools
@@ -122,10 +124,15 @@ The project needs these on the machine:
 
 `signoff/rajcyclicradix.toml` (kind models) includes `signoff/rajcyclicradix.limits.toml`, a
 verbatim copy of the locked limits. The eight leaf cells are listed with their schematics, and
-ota, cmfb and mdac_array also with their layouts, so they are simulated from their extraction.
-The benches include the levels (`levels/`) above them. `signoff/mdac_core.toml` (kind analog)
-includes `signoff/mdac_core.limits.toml` and checks DRC, LVS and extraction of the three drawn
-leaves, their coupling rows and the loop margin on their extraction. Everything not met yet,
+ota, cmfb and mdac_array also with their layouts. The assembled core, mdac_core, is listed with
+its layout and `levels/mdac_core.spice`. The decks that include the core (mdac, the converter
+decks and startup) therefore simulate the assembled core's extraction, with the wiring where
+the leaves abut and the coupling between neighbouring leaves. The loop bench and the model
+place the three leaves apart, each from its own extraction, because they break the loops and
+reach the summing nodes. The benches include the other levels (`levels/`) from their sources.
+`signoff/mdac_core.toml` (kind analog) includes `signoff/mdac_core.limits.toml` and checks DRC,
+LVS and extraction of the three drawn leaves and of the assembled core, the leaves' coupling
+rows and the loop margin on the leaves' extraction. Everything not met yet,
 and every part of the specification not built yet, is listed with its reason in
 `signoff/pending`.
 
