@@ -23,8 +23,8 @@ ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
-# Decks that include the core level simulate the assembled core's extraction, and command
-# benches that list the core's leaves simulate each leaf's own; the rest is schematic.
+# Decks that include the core level simulate the assembled core's extraction, and benches that
+# place the core's leaves themselves simulate each leaf's own; the rest is schematic.
 CORE_CELLS = {"ota", "cmfb", "mdac_array"}
 DRAWN_LEVELS = {"adc_top", "adc_analog", "mdac_core"}
 ASSEMBLED = "extracted assembled core, other blocks schematic"
@@ -78,11 +78,15 @@ def bench_sources():
             sources[name] = SOURCE_OF_BENCH[name]
             continue
         if "deck" in bench:
-            drawn = bool(deck_subcircuits(ROOT / bench["deck"]) & (CORE_CELLS | DRAWN_LEVELS))
-            sources[name] = ASSEMBLED if drawn else "schematic"
+            used = deck_subcircuits(ROOT / bench["deck"])
         else:
-            drawn = bool(set(bench.get("cell", [])) & CORE_CELLS)
-            sources[name] = LEAVES if drawn else "schematic"
+            used = set(bench.get("cell", []))
+        if used & DRAWN_LEVELS:
+            sources[name] = ASSEMBLED
+        elif used & CORE_CELLS:
+            sources[name] = LEAVES
+        else:
+            sources[name] = "schematic"
     return sources
 
 

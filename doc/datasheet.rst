@@ -128,7 +128,7 @@ In every run the blocks outside the core are schematics with estimated wire load
 .. include:: datasheet_tables.rst
 
 The sequencer's logic is not counted in the power rows, which hold every analog block on
-transistors; with the 40.8 µW of the routed logic the converter takes about 0.44 mW at
+transistors; with the 40.8 µW of the routed logic the converter takes about 0.43 mW at
 250 kS/s at the typical corner.
 
 Layout

@@ -31,27 +31,30 @@ below the leaves joins the array's vcm to the CMFB's. The assembled cell is DRC 
 
 ## Results
 
-The figures below come from the `.ci/run` of commit aa34ee3 in a clean clone beside the
-project with an empty HOME on 2026-12-21, which ended with SIGNOFF OPEN on both configurations.
-Later commits change documents, comments and `signoff/pending` only. Benches that hold the MDAC
-core simulate its extracted layout, and the other blocks are schematics with estimated wire
-loads. Model rows come from the behavioural model with parameters measured on transistors at
-the same corner (the extracted core with the other blocks on schematic). Limits are the
-specification's, except the project rows marked as such. Pairs are video / stills.
-`doc/datasheet.rst` holds the same run in the datasheet's form, with its plots.
+The figures below come from the `.ci/run` of commit 7daddf0 in a clean clone beside the
+project with an empty HOME on 2026-12-22, which ended with SIGNOFF PASS on rajcyclicradix and
+SIGNOFF OPEN on mdac_core. Later commits change documents and `signoff/pending` only. The DC
+error, residue, power, start-up and MDAC gain rows come from the assembled core's extraction
+(mdac_core extracted as one cell). The loop rows, the OTA gain at swing, the switch time
+constants and the model's block runs come from the three leaves, each from its own extraction,
+joined by the wires of `levels/mdac_core.spice`. Every other block is a schematic with estimated
+wire loads. Model rows come from the behavioural model with parameters measured on transistors
+at the same corner. Limits are the specification's, except the project rows marked as such.
+Pairs are video / stills. `doc/datasheet.rst` holds the same run in the datasheet's form, with
+its plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.857 | 1.143 | 0.429 | 0.714 |
-| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 0.857 | | | |
-| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.571 | 0.429 | 0.714 | 0.429 |
-| Largest residue, 250 kS/s (V) | 0.8 | 0.397 | 0.404 | 0.396 | 0.414 |
-| Largest residue, 62.5 kS/s (V) | 0.8 | 0.388 | 0.379 | 0.373 | 0.401 |
-| Power, 250 kS/s (mW) | 1.0 at tt | 0.394 | | | |
+| DC error, 8 inputs, 250 kS/s (LSB) | 2 at tt, 4 | 0.857 | 0.714 | 0.429 | 0.571 |
+| DC error, 8 inputs, 62.5 kS/s (LSB) | 2 at tt | 1.143 | | | |
+| DC error, 4 inputs, 62.5 kS/s (LSB) | 4 | 0.429 | 0.429 | 0.429 | 0.571 |
+| Largest residue, 250 kS/s (V) | 0.8 | 0.406 | 0.406 | 0.401 | 0.415 |
+| Largest residue, 62.5 kS/s (V) | 0.8 | 0.386 | 0.381 | 0.392 | 0.432 |
+| Power, 250 kS/s (mW) | 1.0 at tt | 0.393 | | | |
 | Power, 62.5 kS/s (mW) | 0.35 at tt | 0.257 | | | |
-| First conversion after start-up (LSB), stills is a project row | 1 | 1 / 1 | 0 / 0 | 0 / 0 | 0 / 0 |
-| MDAC gain, cycle 1 | 2.991 to 3.009 | 3.0028 / 3.0023 | 3.0005 / 3.0005 | 3.0007 / 2.9987 | 3.0038 / 3.0034 |
-| MDAC gain, cycle 2 | 2.991 to 3.009 | 2.9998 / 2.9976 | 2.9960 / 2.9972 | 2.9957 / 2.9961 | 2.9964 / 2.9965 |
+| First conversion after start-up (LSB), stills is a project row | 1 | 0 / 1 | 0 / 0 | 0 / 0 | 0 / 0 |
+| MDAC gain, cycle 1 | 2.991 to 3.009 | 3.0028 / 3.0025 | 3.0004 / 3.0005 | 3.0006 / 2.9987 | 3.0038 / 3.0033 |
+| MDAC gain, cycle 2 | 2.991 to 3.009 | 3.0024 / 2.9966 | 2.9955 / 2.9964 | 2.9969 / 2.9957 | 3.0026 / 3.0025 |
 | Phase margin, differential loop (deg) | 60 | 85.8 / 87.3 | 90.4 / 88.3 | 88.5 / 88.4 | 84.1 / 87.4 |
 | Phase margin, common-mode loop (deg) | 50 | 76.7 / 74.4 | 74.9 / 73.4 | 75.0 / 73.4 | 78.5 / 75.3 |
 | Phase margin in the Cf reset (deg), project row | 45 | 180 / 180 | 180 / 180 | 180 / 180 | 180 / 180 |
@@ -73,9 +76,10 @@ In the Cf reset the array holds the OTA's outputs at vcm, and the reset loop's g
 margin as 180 deg. The phase generator's other rows (boundary order and its gap, non-overlap,
 shortest pulse, rail excursion, refresh swaps, glitches on quiet lines and the sequencer word's
 0.74 ns skew) are met at tt, ss_cold and ff_hot in both modes. The logic bench has no failure
-and no unknown output. In the drawn-core configuration (`signoff/mdac_core.toml`) the leaves are
-DRC and LVS clean, and the coupling rows are met; the differential loop margin on the extracted
-leaves stays open only because its bench also holds undrawn cells (`signoff/pending`).
+and no unknown output. In the drawn-core configuration (`signoff/mdac_core.toml`) the three
+leaves and the assembled core are DRC and LVS clean (mdac_core: 231 devices and 35 ports match),
+and the coupling rows are met. The differential loop margin on the extracted leaves stays open
+only because its bench also holds undrawn cells (`signoff/pending`).
 
 The `flow` bench takes the sequencer through the stock OpenROAD flow on sky130hd and reads its
 figures from the routed layout: no route violation, a worst slack of 0.723 ns at the slow corner
@@ -86,8 +90,8 @@ drawn input in every conversion. The power rows above count every analog block o
 and not the logic, so the converter takes about 0.43 mW at 250 kS/s with it.
 
 Every row of the specification is met at the locked corners. What stays open is the OTA's gain
-figure at one crossed corner, the loop margin of the drawn core's own configuration (a limit of
-the sign-off tool) and the CI run time, each in `signoff/pending` with its reason.
+figure at one crossed corner and the loop margin of the drawn core's own configuration (a limit
+of the sign-off tool), each in `signoff/pending` with its reason.
 
 ## Commands
 
@@ -142,31 +146,32 @@ Each bench run is one ngspice process on one core, except the flow, which runs O
 threads. The times below are wall-clock minutes of each run in the `.ci/run` named under
 Results, on 8 cores, read from the run folders' file times. The two configurations ran side by
 side, and each run shared the machine with seven others, so the minutes are longer than the CPU
-time of a run alone. That `.ci/run` took 75 minutes and 425 CPU-minutes: the specification rows took 51 (the
-drawn core's configuration was done after 4), and the planted faults 24, nearly all of it the DAC
-reference fault's four model reruns, two at a time. This is over the 45 minutes allowed and the
-30 aimed at (`ci_time` in `signoff/pending`).
+time of a run alone. That `.ci/run` took 20 minutes from start to verdict, and its bench runs
+took about 125 core-minutes: 104 for the specification rows of rajcyclicradix, 8 for the drawn
+core's configuration and 13 for the planted faults. This is within the 30 minutes aimed at and
+the 240 core-minutes that a machine of 2 cores can take.
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 11.9 to 14.7 | 88 |
-| mdac | 8 | 6.5 to 12.2 | 73 |
-| model | 4 | 13.3 to 14.6 | 57 |
-| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` (differential loop only) | 2.9 to 11.2, and 1.8 to 3.6 | 56 and 21 |
-| startup | 8 (4 corners in each mode) | 4.3 to 7.2 | 43 |
-| convert_stills4 | 4 | 6.6 to 9.0 | 33 |
-| convert_stills | 1 | 14.8 | 15 |
-| flow | 1 (two threads) | 7.7 | 15 |
-| clkgen | 6 | 1.4 to 2.0 | 10 |
-| switches | 4 | 1.7 to 1.9 | 7 |
-| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.2 | 6 |
-| logic | 1 | 0.4 | 0.4 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 3.0 to 3.7 | 23 |
+| mdac | 8 | 1.4 to 2.9 | 18 |
+| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` (differential loop only) | 0.9 to 2.6, and 0.7 to 1.2 | 14 and 8 |
+| model | 4 | 2.9 to 3.3 | 13 |
+| startup | 8 (4 corners in each mode) | 1.2 to 1.5 | 11 |
+| convert_stills4 | 4 | 2.0 to 2.7 | 10 |
+| flow | 1 (two threads) | 2.3 | 5 |
+| convert_stills | 1 | 4.3 | 4 |
+| clkgen | 6 | 0.4 to 0.5 | 3 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.1 | 3 |
+| switches | 4 | 0.5 to 0.6 | 2 |
+| logic | 1 | 0.1 | 0.1 |
 
 The planted faults rerun ota_loop (CMFB fault), model (DAC reference fault) at every corner, and
 the logic bench once. With the common-mode loop broken, ota_loop stops once both outputs have
-left vcm by 0.3 V, so the CMFB fault's eight reruns took 0.2 to 0.5 minutes each. The model
-reruns took 10.5 to 11.7 minutes each. The model bench is over the 10 minutes it should take,
-because its residue record now takes Gear integration (8.9 to 10.3 minutes of it in this run).
+left vcm by 0.3 V, so the CMFB fault's eight reruns took 0.1 minutes each. The model reruns
+took 2.6 to 3.2 minutes each. The `.ci/run` of aa34ee3 on 2026-12-21 took 75 minutes and about
+425 core-minutes with the same benches (its model runs took 13.3 to 14.6 minutes each), so the
+machine that ran it was about four times slower a run than this one.
 
 ## Files
 

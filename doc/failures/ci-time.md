@@ -114,3 +114,14 @@ The wall times of the working runs differ with the load of the machine. Their se
 at tt in video is the same byte for byte with and without the stop. The fault runs are on a
 patched copy outside the project. All eight fault runs of 3e0be8c took 14 to 80 s of bench
 time each, and in each the outputs were lost between 1.31 and 7.29 µs.
+
+## Run of 7daddf0
+
+The `.ci/run` of 7daddf0 on 2026-12-22, in a clean clone beside the project with an empty HOME,
+took 20 minutes from start to verdict and about 125 core-minutes of bench runs, read from the
+run folders' file times. The benches are those of aa34ee3, except that mdac, the converter decks
+and startup now simulate the assembled core's extraction with its OTA fingers folded as the
+leaf's are. The unchanged model bench took 2.9 to 3.3 minutes a run against 13.3 to 14.6 in the
+run of aa34ee3, so most of the difference is the machine, not the benches. On this machine the
+run is within the 30 minutes aimed at and within 240 core-minutes, and `ci_time` has left
+`signoff/pending`.
