@@ -43,3 +43,9 @@ on the folded assembled core: gain 3.0006 to 3.0027 in video and 2.9988 to 3.002
 against 2.9998 to 3.0028 and 2.9976 to 3.0023 on the leaves in the `.ci/run` of aa34ee3. The
 unfolded assembled core read 2.9993 to 3.0026 in video, which is the scatter of the
 configuration's tolerance on the cycle-2 gain (about 0.1 %). startup at tt in video read 0 LSB.
+
+The `.ci/run` of 7daddf0 met every row at every locked corner on the assembled core: cycle-1 gain
+2.9987 to 3.0038 and cycle-2 gain 2.9955 to 3.0026 over the four corners in both modes. On the same
+commit convert_video at ss_cold was run once more at trtol 1 (the configuration's options without
+xtrtol = 7, `signoff sim` of a scratch copy of the configuration). It gave the same eight codes as
+the CI run (30 167 304 441 578 715 853 990) and a largest residue of 0.4009 V against 0.4058 V.
