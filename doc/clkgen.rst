@@ -79,7 +79,10 @@ sees only one of its inputs move at that edge.
 p1 and p2 follow parity through a delay of a few ns, so they move after pe or pa has fallen at the
 same edge, and each waits for the other to be low as driven. parity keeps toggling through reset,
 so the CMFB is refreshed there too. pst is high while rst_n is low and presets the CMFB sense
-capacitors. rst_n must stay low for at least two clocks after vdd settles.
+capacitors. rst_n must stay low for at least two clocks after vdd settles, and vdd must take at
+least 5 µs to ramp up. After a faster ramp the first conversion fails, because the bias lines take
+microseconds to settle. speed and the clock change only while rst_n is low, and rst_n then stays
+low for at least 3 µs (datasheet, Modes).
 
 The first cut held this state in clkgen itself, in two NOR latches for the sampling switches, a
 NAND latch for the last res period and a six-NAND toggle flip-flop for the refresh parity. Coarse

@@ -30,8 +30,11 @@ vinp, vinn     input      ±0.8 V differential around 0.90 ± 0.02 V
 refp, refn     input      reference, 1.3 V and 0.5 V (Vref = 0.8 V differential)
 ibias          input      10 µA into an NMOS diode
 clk            input      4 MHz (video) or 1 MHz (stills), 50 % duty cycle
-speed          input      1 for video, 0 for stills
-rst_n          input      asserted low; holds the sample step and presets the CMFB
+speed          input      1 for video, 0 for stills; changes only while rst_n is low,
+                          which then stays low for at least 3 µs (Modes)
+rst_n          input      asserted low; holds the sample step and presets the CMFB.
+                          Low for at least two clocks after vdd settles, and vdd
+                          takes at least 5 µs to ramp up (Electrical characteristics)
 code[9:0]      output     offset-binary code, valid while done is high
 done           output     one clock period high for each code
 =============  =========  ===========================================================
@@ -50,6 +53,16 @@ The Cf reset pulse follows the mode: at least 20 ns in video and 258 to 335 ns i
 the locked corners (clkgen bench on the schematic, commit 7df50f9). During the reset the MDAC
 outputs are held at vcm, so the summing nodes start every amplify phase at vcm whatever the
 previous residue was.
+
+speed and clk change only while rst_n is low, and rst_n then stays low for at least 3 µs. The
+bias lines, and vbref with them, move with speed, and while rst_n is low the CMFB is preset to
+the new vbref. With rst_n high the switched-capacitor CMFB follows it only over many refresh
+periods, so the first conversion after the change fails: at tt, with the input at the centre of
+code 700, the first stills conversion after a change from video read 714 against 698, with
+residues past ±Vref, and the first video conversion after a change from stills read 734. With
+rst_n released 2.55 µs after a change to stills and 2.13 µs after a change to video, the first
+conversion read 698 and 697, as the later ones did (``signoff sim`` runs at tt of a
+speed-change deck outside CI, commit 8f86db3).
 
 Operation
 ---------
@@ -126,6 +139,11 @@ column says where each figure comes from:
 In every run the blocks outside the core are schematics with estimated wire loads.
 
 .. include:: datasheet_tables.rst
+
+The startup rows ramp vdd, refp, refn and the input from 0 V in 5 µs with the bias current on
+and the clock running, and release rst_n two clocks after vdd settles, so vdd must take at least
+5 µs to ramp up. After a faster ramp the first conversion fails, because the bias lines take
+microseconds to settle: vbnc charges about 10 pF of cascode gates from 2.5 µA.
 
 The sequencer's logic is not counted in the power rows, which hold every analog block on
 transistors; with the 40.8 µW of the routed logic the converter takes about 0.43 mW at

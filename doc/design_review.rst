@@ -138,8 +138,8 @@ Second review
        clkgen received rst_n for the preset.
      - medium
      - clkgen takes speed and rst_n and gives pst to cmfb. rst_n must stay low for at least two
-       clocks after vdd settles.
-     - ``startup`` releases rst_n two clocks after vdd settles.
+       clocks after vdd settles, and vdd must take at least 5 µs to ramp up.
+     - ``startup`` releases rst_n two clocks after a 5 µs ramp.
 
 Review of the first cut
 -----------------------
@@ -244,3 +244,8 @@ revised. Their findings, the fixes taken and what now covers each:
      - low
      - Ports labelled in its top cell, a vcm strap, converter decks on its extraction.
      - ``lvs:mdac_core``, ``mdac_gain``.
+   * - F14
+     - A 50 ns supply ramp, or changing speed with rst_n high, spoiled the first conversion.
+     - medium
+     - vdd ramps in at least 5 µs; speed changes only with rst_n low, held 3 µs.
+     - ``startup``; speed-change runs at tt outside CI.

@@ -134,6 +134,11 @@ decks and startup) therefore simulate the assembled core's extraction, with the 
 the leaves abut and the coupling between neighbouring leaves. The loop bench and the model
 place the three leaves apart, each from its own extraction, because they break the loops and
 reach the summing nodes. The benches include the other levels (`levels/`) from their sources.
+`levels/adc_top.spice` loads the sequencer for d_cosim as `$ROOT/build/rtl/sequencer.vvp`, where
+`$ROOT` stands for the project's root. `signoff` replaces it and ngspice does not, so to simulate
+adc_top outside `signoff`, run `make rtl` and write the project's root in its place. Left as it
+is, ngspice reports that it can't open the file and runs to the end with every sequencer output
+held low, so no code and no done come out.
 `signoff/mdac_core.toml` (kind analog) includes `signoff/mdac_core.limits.toml` and checks DRC,
 LVS and extraction of the three drawn leaves and of the assembled core, the leaves' coupling
 rows and the loop margin on the leaves' extraction. Everything not met yet,
@@ -178,7 +183,7 @@ machine that ran it was about four times slower a run than this one.
 | Folder | Contents |
 |---|---|
 | `cells/` | one leaf a file: ota, cmfb, mdac_array, comparator, cmp_mux, ladder, bias, clkgen |
-| `levels/` | mdac_core, subadc, adc_analog and adc_top netlists, with estimated loads for the wires outside the drawn core |
+| `levels/` | mdac_core, subadc, adc_analog and adc_top netlists, with estimated loads for the wires outside the drawn core; `$ROOT` in adc_top is the project's root (Sign-off) |
 | `layout/` | the klayout.db script of the MDAC core, the picture script and the one-unit reference cell |
 | `rtl/` | the sequencer and its d_cosim wrapper |
 | `model/` | the behavioural model of the converter |
