@@ -154,7 +154,10 @@ side, and each run shared the machine with seven others, so the minutes are long
 time of a run alone. That `.ci/run` took 20 minutes from start to verdict, and its bench runs
 took about 125 core-minutes: 104 for the specification rows of rajcyclicradix, 8 for the drawn
 core's configuration and 13 for the planted faults. This is within the 30 minutes aimed at and
-the 240 core-minutes that a machine of 2 cores can take.
+the 240 core-minutes that a machine of 2 cores can take. The `.ci/run` of 654e12d later that day,
+with the same benches and the same figures, took 65 minutes and about 385 core-minutes (model
+runs of 9.0 to 10.0 minutes), so on that machine it is over both, and `ci_time` stands in
+`signoff/pending`.
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|

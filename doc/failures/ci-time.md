@@ -125,3 +125,10 @@ leaf's are. The unchanged model bench took 2.9 to 3.3 minutes a run against 13.3
 run of aa34ee3, so most of the difference is the machine, not the benches. On this machine the
 run is within the 30 minutes aimed at and within 240 core-minutes, and `ci_time` has left
 `signoff/pending`.
+
+The `.ci/run` of 654e12d, later the same day, changed only documents. It read the same figures
+and took 65 minutes and about 385 core-minutes: 74 for convert_video (9.5 to 11.4 minutes a run),
+67 for mdac, 61 for ota_loop in both configurations, 38 for model (9.0 to 10.0 minutes a run),
+37 for the planted faults, 36 for startup, 44 for the stills converter decks and the rest under
+15. Every run took about three times as long as on 7daddf0, so the machine sets whether CI fits,
+and `ci_time` is back in `signoff/pending` with these figures.
