@@ -148,38 +148,37 @@ and every part of the specification not built yet, is listed with its reason in
 ## Run times
 
 Each bench run is one ngspice process on one core, except the flow, which runs OpenROAD on two
-threads. The times below are wall-clock minutes of each run in the `.ci/run` named under
-Results, on 8 cores, read from the run folders' file times. The two configurations ran side by
-side, and each run shared the machine with seven others, so the minutes are longer than the CPU
-time of a run alone. That `.ci/run` took 20 minutes from start to verdict, and its bench runs
-took about 125 core-minutes: 104 for the specification rows of rajcyclicradix, 8 for the drawn
-core's configuration and 13 for the planted faults. This is within the 30 minutes aimed at and
-the 240 core-minutes that a machine of 2 cores can take. The `.ci/run` of 654e12d later that day,
-with the same benches and the same figures, took 65 minutes and about 385 core-minutes (model
-runs of 9.0 to 10.0 minutes), so on that machine it is over both, and `ci_time` stands in
-`signoff/pending`.
+threads. The times below are wall-clock minutes of each run in the `.ci/run` of 654e12d on
+2026-12-22 in a clean clone beside the project with an empty HOME, on 8 cores, read from the run
+folders' file times. That run changed only documents after the run named under Results and read
+the same figures. The two configurations ran side by side, and each run shared the machine with
+seven others, so the minutes are longer than the CPU time of a run alone. It took 65 minutes
+from start to verdict, and its bench runs took about 385 core-minutes: 332 for the specification
+rows of rajcyclicradix, 18 for the drawn core's configuration and 37 for the planted faults.
+This is over the 30 minutes and 240 core-minutes aimed at, and 2 cores at this speed would need
+about 190 minutes, over the 120-minute limit (`ci_time` in `signoff/pending`). The `.ci/run` of
+7daddf0 earlier that day, with the same benches, took 20 minutes and about 125 core-minutes
+(model runs of 2.9 to 3.3 minutes), so every run here took about three times as long.
 
 | Bench | Runs | Minutes per run | Core-minutes |
 |---|---|---|---|
-| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 3.0 to 3.7 | 23 |
-| mdac | 8 | 1.4 to 2.9 | 18 |
-| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` (differential loop only) | 0.9 to 2.6, and 0.7 to 1.2 | 14 and 8 |
-| model | 4 | 2.9 to 3.3 | 13 |
-| startup | 8 (4 corners in each mode) | 1.2 to 1.5 | 11 |
-| convert_stills4 | 4 | 2.0 to 2.7 | 10 |
-| flow | 1 (two threads) | 2.3 | 5 |
-| convert_stills | 1 | 4.3 | 4 |
-| clkgen | 6 | 0.4 to 0.5 | 3 |
-| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.1 | 3 |
-| switches | 4 | 0.5 to 0.6 | 2 |
-| logic | 1 | 0.1 | 0.1 |
+| convert_video | 7 (4 corners, the cold low-supply stretch row, two common-mode rows) | 9.5 to 11.4 | 74 |
+| mdac | 8 | 5.9 to 10.8 | 67 |
+| ota_loop | 8, and 8 more in `signoff/mdac_core.toml` (differential loop only) | 2.6 to 8.6, and 1.5 to 2.9 | 43 and 18 |
+| model | 4 | 9.0 to 10.0 | 38 |
+| startup | 8 (4 corners in each mode) | 4.3 to 4.7 | 36 |
+| convert_stills4 | 4 | 6.6 to 8.0 | 30 |
+| convert_stills | 1 | 13.9 | 14 |
+| flow | 1 (two threads) | 5.4 | 11 |
+| clkgen | 6 | 1.1 to 1.3 | 7 |
+| switches | 4 | 1.5 to 1.7 | 6 |
+| comp_offset | 32 (30 mismatch samples, two common-mode rows) | 0.1 to 0.2 | 5 |
+| logic | 1 | 0.3 | 0.3 |
 
 The planted faults rerun ota_loop (CMFB fault), model (DAC reference fault) at every corner, and
 the logic bench once. With the common-mode loop broken, ota_loop stops once both outputs have
-left vcm by 0.3 V, so the CMFB fault's eight reruns took 0.1 minutes each. The model reruns
-took 2.6 to 3.2 minutes each. The `.ci/run` of aa34ee3 on 2026-12-21 took 75 minutes and about
-425 core-minutes with the same benches (its model runs took 13.3 to 14.6 minutes each), so the
-machine that ran it was about four times slower a run than this one.
+left vcm by 0.3 V, so the CMFB fault's eight reruns took 0.2 to 0.4 minutes each. The model
+reruns took 8.2 to 8.9 minutes each.
 
 ## Files
 
